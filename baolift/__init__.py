@@ -1,0 +1,1 @@
+"""Baolift design scripts."""

@@ -1,0 +1,21 @@
+* Baolift top level
+
+.subckt baolift vdd vss clk vref en trim4 trim3 trim2 trim1 trim0 vout
+
+* Regulation loop
+xgate clk en up done strobe phase vdd vss baolift_clkgate
+xcmp tap vref strobe up done vdd vss baolift_comparator
+xdiv vout trim4 trim3 trim2 trim1 trim0 tap vdd vss baolift_divider
+
+* Pump
+xgen phase ck_a ck_b vdd vss baolift_clkgen
+xrail vref en vdrv vdd vss baolift_rail
+xcore ck_a ck_b vdrv vout vdd vss baolift_core
+
+* Routing between blocks, an estimate until drawn
+cw_tap tap vss 10f
+cw_strobe strobe vss 10f
+cw_phase phase vss 10f
+cw_up up vss 5f
+cw_done done vss 5f
+.ends baolift
