@@ -16,7 +16,7 @@ TIMING = {
     "loadstep": {"before": (0.5, 1.0), "step": 1.0, "after": (1.0, 2.0), "stress": (0.1, 2.0)},
     "ripple": {"window": (0.5, 1.5)},
     "supply": {"window": (0.5, 1.5)},
-    "untrimmed": {"windows": ((0.5, 1.0), (1.3, 1.8), (2.1, 2.6))},
+    "untrimmed": {"windows": ((0.5, 0.8), (1.1, 1.4), (1.7, 2.0))},
 }
 MICRO = 1e-6
 

@@ -11,8 +11,8 @@ TARGET_V = 5.0
 TEST_VDD = 1.8
 TEST_TEMP = 27
 READ_LOAD = 100e-6
-READ_WINDOW = (0.5e-6, 0.9e-6)
-LOAD_WINDOWS = ((0.0, (0.5e-6, 1.0e-6)), (100e-6, (1.3e-6, 1.8e-6)), (200e-6, (2.1e-6, 2.6e-6)))
+READ_WINDOW = (0.5e-6, 0.7e-6)
+LOAD_WINDOWS = ((0.0, (0.5e-6, 0.8e-6)), (100e-6, (1.1e-6, 1.4e-6)), (200e-6, (1.7e-6, 2.0e-6)))
 TEMPLATE = os.path.join("benches", "trim_part.sp")
 
 
@@ -59,6 +59,13 @@ def write_deck(folder, name, header_path, netlist, code, steps, stop, measures):
 def simulate(path, names):
     log = path[:-3] + ".log"
     env = dict(os.environ, ROOT=os.getcwd())
+
+    # Give ngspice the kit's start-up settings where the caller has not
+    if "SPICE_USERINIT_DIR" not in env:
+        folder = os.path.dirname(path)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        env["SPICE_USERINIT_DIR"] = folder
     result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, env=env,
                             cwd=os.path.dirname(path))
     with open(log, "w") as handle:
@@ -95,7 +102,7 @@ def main():
         def read(code):
             measures = [f"meas tran vout_avg avg v(vout) from={READ_WINDOW[0]} to={READ_WINDOW[1]}"]
             steps = f"0 {READ_LOAD}"
-            deck = write_deck(folder, f"read_{code:02d}", tester, netlist, code, steps, "0.9u", measures)
+            deck = write_deck(folder, f"read_{code:02d}", tester, netlist, code, steps, "0.72u", measures)
             value = simulate(deck, ["vout_avg"])["vout_avg"]
             print(f"code {code} reads {value:.4f} V", flush=True)
             return value
@@ -110,9 +117,9 @@ def main():
         for index, (_, (start, stop)) in enumerate(LOAD_WINDOWS):
             measures.append(f"meas tran vout_load{index} avg v(vout) from={start} to={stop}")
             names.append(f"vout_load{index}")
-        steps = "0 0 1u 0 1.01u 100u 1.8u 100u 1.81u 200u"
+        steps = "0 0 0.8u 0 0.81u 100u 1.4u 100u 1.41u 200u"
         deck = write_deck(folder, "trimmed", os.path.abspath(header_path), netlist, code, steps,
-                          "2.6u", measures)
+                          "2.02u", measures)
         values = simulate(deck, names)
     except (BenchError, trim.TrimError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)

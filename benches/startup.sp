@@ -31,7 +31,7 @@ vsink vout sink 0
 bsink sink 0 i=100u*min(1, max(v(sink), 0)/0.3)
 
 .ic v(vout)=0 v(xdut.xgate.slave)=0
-.tran 0.1n 5u 0 0.5n
+.tran 0.1n 5.02u 0 0.5n
 .control
 run
 write startup.raw

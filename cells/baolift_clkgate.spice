@@ -9,15 +9,21 @@ xm_in2_p clk_b clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xm_in2_n clk_b clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * Delay clk by the strobe width
-* L 1.5: four stages give about 4 ns at tt
-xm_dl1_p delay1 clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xm_dl1_n delay1 clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xm_dl2_p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xm_dl2_n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xm_dl3_p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xm_dl3_n delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xm_dl4_p delay4 delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xm_dl4_n delay4 delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* L 0.5 with 35 fF on each node: about 1 ns a stage at tt. Long-channel inverters on
+* bare nodes kicked their own outputs 0.5 V past the rails through the gate-drain
+* capacitance, so the delay comes from the capacitors instead.
+xm_dl1_p delay1 clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm_dl1_n delay1 clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc_dl1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xm_dl2_p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm_dl2_n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc_dl2 delay2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xm_dl3_p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm_dl3_n delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc_dl3 delay3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xm_dl4_p delay4 delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm_dl4_n delay4 delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc_dl4 delay4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Square up the delayed copy
 xm_sq1_p late_n delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6

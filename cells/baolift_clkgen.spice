@@ -31,16 +31,21 @@ xpb4 ck_b buf_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.5 as=2.9 p
 xnb4 ck_b buf_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.8 as=1.5 pd=6 ps=11
 
 * Dead-time delay from each output back to the other NOR
-* L 0.4: sets the dead time (0.33 ns ff_hot to 0.59 ns ss_cold), taken after the output
-* buffers so that it holds at their load
-xpda1 da1 ck_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xnda1 da1 ck_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.4 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpda2 late_a da1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xnda2 late_a da1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.4 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpdb1 db1 ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xndb1 db1 ck_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.4 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpdb2 late_b db1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xndb2 late_b db1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.4 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* Short devices with 10 fF on each node set the dead time and are taken after the
+* output buffers, so that it holds at their load. Long-channel delay inverters kicked
+* their outputs 0.35 V past the rails through the gate-drain capacitance.
+xpda1 da1 ck_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xnda1 da1 ck_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xcda1 da1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xpda2 late_a da1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xnda2 late_a da1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xcda2 late_a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xpdb1 db1 ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xndb1 db1 ck_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xcdb1 db1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xpdb2 late_b db1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xndb2 late_b db1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xcdb2 late_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Output wiring to the eight drivers, an estimate until drawn
 cw_a ck_a vss 60f

@@ -22,6 +22,12 @@ xm_cas_r pre_r vdd cas_r vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 p
 * 10 um at w 0.69: about 15 uA with the tail near 0.46 V at tt
 xr_tail tail vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=10
 
+* Preamplifier output filter
+* 54 fF on each output: the StrongARM pair's gate-drain capacitance kicked these
+* 57 kOhm nodes 0.5 V above vdd at each precharge.
+xc_pre_t pre_t vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc_pre_r pre_r vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 * StrongARM clock and input pair
 * 0.3 um length: 9 mV sigma, under 1.2 mV after the preamplifier gain
 xm_clock sa_tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6

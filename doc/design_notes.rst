@@ -73,3 +73,28 @@ The sizing script puts the top-plate parasitic at 274 fF, so lambda is 0.96 at
 the fast cap corner and 1.45 V on the drivers gives 2.03 V against the 2.0 V
 stress bound at ff_hot. The rail divider now has its tap 26 units up a 31-unit
 string, which sets vdrv to 1.43 V, the value the script chooses.
+
+Trapezoidal ringing on floating stack nodes
+-------------------------------------------
+
+The first start-up run at tt reported 6.5 V across the StrongARM clock device. The
+node between the clock device and the input pair, and the middle nodes of the
+AOI and NOR stacks, rang from one time point to the next with trapezoidal
+integration and then jumped to several volts when every device on them was off.
+The same run with Gear integration showed no such jump, so every configuration now
+runs with ``method=gear``. It costs about 1.5 times the CPU time.
+
+Miller kick past the rails
+--------------------------
+
+With Gear integration the stress at ff_hot was still 2.52 V. The clock gate's
+delay inverters (L 1.5 um) and the clock generator's dead-time inverters
+(L 0.4 um) coupled their fast input edges through the gate-drain capacitance into
+their own lightly loaded outputs, 0.35 to 0.54 V past vdd or below vss. The
+preamplifier outputs of the comparator, behind 57 kOhm, were kicked 0.5 V above
+vdd by the StrongARM pair at each precharge. The delays now come from MIM
+capacitors on the delay nodes (35 fF with L 0.5 um in the clock gate, 10 fF with
+L 0.15 um in the clock generator), and each preamplifier output carries 54 fF. A
+200 ns run of the whole circuit near regulation then gave 2.16 V at ff_hot and
+2.05 V at tt, on the middle nodes of the logic stacks. The strobe stays 4.0 ns at
+tt and the dead time is 0.32 to 0.55 ns over the corners.
