@@ -35,7 +35,7 @@ Five-level tap tree too slow at ss_cold
 A binary tree of five ``pfet_01v8_lvt`` switches settled in 1.33 ns at ss_cold
 against the 1 ns budget, even with 8 um switches. The tree is now two levels (an
 8-way and a 4-way selection) with NAND decoding of the trim bits, which settles in
-0.86 ns at ss_cold and 0.94 ns at ss_hot. Speed-up capacitors sit from each tap to
+0.855 ns at ss_cold and 0.94 ns at ss_hot. Speed-up capacitors sit from each tap to
 vout and to vss in that tap's own ratio, because equal RC across each 1.2 to
 1.9 kOhm segment would need over 100 pF a segment.
 

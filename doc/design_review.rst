@@ -117,3 +117,27 @@ table of the README and in signoff/pending when unmet.
        0 V when en rises.
      - Row rail_discharge (vdrv below 0.1 V after 1 us of en low) and the
        en-low restart in the startup bench, whose stress is in stress_startup.
+
+Results
+-------
+
+The figures below are from ``signoff run signoff/baolift.toml`` in the CI run of
+commit 514eeb0, on the schematic at the four corners.
+
+* Stress: 2.19 V at ff_hot in start-up (the en-low restart included) and 2.17 V in
+  the load step, against 2.2 V. Within the core the top plates of a stage stay
+  within 1.74 V of each other at ff_hot, and the margin is set by the middle nodes
+  of the logic stacks.
+* vdd ring: 7 to 11 mV in start-up and 4 to 8 mV in the load step.
+* Divider tree: 0.59 to 0.94 ns at codes 0, 16 and 31 (0.855 ns at ss_cold,
+  0.94 ns at ss_hot); ratio error -0.15% to +0.05%.
+* Sizing tests: 47 Python tests pass, the thesis's worked examples among them.
+* Latency: 1.73 to 1.96 ns from clk to phase, and 0.76 to 1.26 ns from phase to
+  the bottom plate in the clock generator bench, 3.23 ns at most (ss_cold) against
+  3.5 ns.
+* Junction forward bias: 1.09 to 1.17 V in start-up and 0.54 to 0.62 V in
+  regulation, against the project's 0.5 V rows. Case 12 is still open.
+* Restart: vdrv falls to 6 mV or less within 1 us of en going low, and the
+  start-up bench's restart at 4 us stays within the stress row.
+* Start-up at codes 0 and 31 (case 8) and the crossings of the specification's
+  ranges have not been run yet.
