@@ -10,7 +10,8 @@ xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.6 as=5.8 pd=37 p
 xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=3.5 pd=19 ps=28
 
 * Last stage
-* 50 um and 100 um: 0.3 to 0.8 ns plate edges on 6.3 pF at every corner
+* 50 um and 100 um: sized for 0.3 to 0.8 ns edges into 6.3 pF. In the running pump the
+* falling plate takes only 0.05 ns, because its top plate follows it down until refilled.
 xp4 plate n3 vdrv vdrv sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=17.4 pd=120 ps=145
 xn4 plate n3 vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.3 as=8.7 pd=60 ps=73
 .ends baolift_driver
@@ -33,7 +34,7 @@ xpa top_a top_b out out sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=10.4 as
 xpb top_b top_a out out sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=10.4 as=12.2 pd=73 ps=86
 
 * Flying caps, top plate (capm) on the stage node
-* four 27 um units: 6 pF for a 6.6 kOhm Thevenin resistance
+* four 27 um units: 6 pF for a 6.5 kOhm Thevenin resistance at tt
 xca1 top_a plate_a sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xca2 top_a plate_a sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xca3 top_a plate_a sky130_fd_pr__cap_mim_m3_1 w=27 l=27
