@@ -3,8 +3,11 @@ Design notes
 
 These are the design failures met while the first transistor-level Baolift was
 built, each with its cause and the fix that is now in the cells. Figures are from
-the schematic with estimated wire loads, run with ``signoff sim`` at the corner
-named.
+development runs on the schematic with estimated wire loads, at the corner named:
+``signoff sim`` of the block or whole-circuit bench, or ngspice run directly on a
+copy of such a deck (the 40 ns core run, the tub-diode comparison and the 200 ns
+whole-circuit stress run). The figures of the CI run are in the README and in the
+design review.
 
 Tub diodes stall the transient
 ------------------------------
