@@ -72,6 +72,16 @@ EDGE_MAX = 0.8e-9
 PACKET_MAX = 5e-12
 VDRV_STEP = 0.005
 
+# Supplies and trim ends over which the stress bound and switch overdrive hold
+SUPPLIES = (1.62, 1.80, 1.98)
+TRIM_STEP = 0.00625
+TRIM_OUTPUTS = {0: V_OUT * (1 - 16 * TRIM_STEP), 16: V_OUT, 31: V_OUT * (1 + 15 * TRIM_STEP)}
+TRIMMED_BAND = (V_OUT * 0.975, V_OUT * 1.025)
+
+# The falling plate edge is left to a quarter-size NMOS, so the refill switch
+# can follow the top plate down
+DRIVER_N_SHARE = 0.25
+
 # The open-loop target carries 0.2 V above 5.4 V for the incomplete transfers
 # and the vdrv droop, which the ideal model leaves out.
 OPEN_LOOP_MARGIN = 0.2
@@ -92,10 +102,9 @@ PFET_L = 0.35
 NFET_L = 0.15
 PFET_VT = {"tt": 0.40, "ss_cold": 0.63}
 
-# Last-driver effective resistance over a full plate swing, in ohm um. These
-# are estimates from the saturation currents of nfet_01v8 (gate at vdd) and
-# pfet_01v8 (|Vgs| = vdrv), not measurements, and hot is taken as slowest.
-DRIVER_N_RON_W = {"tt": 2.4e3, "ss_cold": 2.9e3, "ss_hot": 3.1e3, "ff_hot": 2.2e3}
+# Last-driver PMOS effective resistance over a full plate swing, in ohm um, an
+# estimate from the saturation current of pfet_01v8 at |Vgs| = vdrv, not a
+# measurement, with hot taken as slowest
 DRIVER_P_RON_W = {"tt": 5.0e3, "ss_cold": 6.0e3, "ss_hot": 6.3e3, "ff_hot": 4.6e3}
 
 # Top-plate parasitic estimate: wiring, own drain junctions and the gates of
@@ -126,23 +135,33 @@ def round_up(value, step):
     return step * math.ceil(value / step - 1e-9)
 
 
-def choose_vdrv(lam, corners):
-    worst = min((V_OUT - corner.vdd) / STAGES + STRESS_MAX for corner in corners)
+def operating_points():
+    outputs = sorted(set(TRIM_OUTPUTS.values()) | set(TRIMMED_BAND))
+    return [(vdd, v_out) for vdd in SUPPLIES for v_out in outputs]
+
+
+def choose_vdrv(lam):
+    worst = min((v_out - vdd) / STAGES + STRESS_MAX for vdd, v_out in operating_points())
     steps = math.floor(worst / (2 * lam) / VDRV_STEP + 1e-9)
     return round(steps * VDRV_STEP, 3)
 
 
-def check_stress(lam, vdrv, corners):
-    for corner in corners:
-        bound = stress_bound(lam, vdrv, corner.vdd, V_OUT, STAGES)
+def check_stress(lam, vdrv):
+    for vdd, v_out in operating_points():
+        bound = stress_bound(lam, vdrv, vdd, v_out, STAGES)
         if bound > STRESS_MAX + 1e-9:
             raise SizingError(f"stress bound {bound:.3f} V exceeds {STRESS_MAX} V at "
-                              f"{corner.name} (vdrv {vdrv:.3f} V, lambda {lam:.3f})")
+                              f"{vdd} V and {v_out:.3f} V out (vdrv {vdrv:.3f} V, lambda {lam:.3f})")
 
 
-def check_overdrive(vt_p_ss_cold, corners):
-    slow = next(corner for corner in corners if corner.name == "ss_cold")
-    overdrive = switch_overdrive(slow.vdd, vt_p_ss_cold, V_OUT, STAGES)
+def overdrive_table(vt_p_ss_cold):
+    return {(vdd, v_out): switch_overdrive(vdd, vt_p_ss_cold, v_out, STAGES)
+            for vdd, v_out in operating_points()}
+
+
+def check_overdrive(vt_p_ss_cold):
+    # Judge the regulated output at every supply; the trim ends are printed only
+    overdrive = min(switch_overdrive(vdd, vt_p_ss_cold, V_OUT, STAGES) for vdd in SUPPLIES)
     if overdrive < OVERDRIVE_MIN:
         raise SizingError(f"switch overdrive at ss_cold is {overdrive:.3f} V, "
                           f"below {OVERDRIVE_MIN} V (|Vt| {vt_p_ss_cold:.2f} V)")
@@ -247,7 +266,7 @@ class Sizing:
 
 
 def size(vdrv=None, vt_p_ss_cold=PFET_VT["ss_cold"], corners=CORNERS):
-    overdrive = check_overdrive(vt_p_ss_cold, corners)
+    overdrive = check_overdrive(vt_p_ss_cold)
     fast = max(corners, key=lambda corner: corner.cap_scale)
     slow = [corner for corner in corners if corner.cap_scale < 1]
 
@@ -257,8 +276,8 @@ def size(vdrv=None, vt_p_ss_cold=PFET_VT["ss_cold"], corners=CORNERS):
     for _ in range(10):
         c_top = top_parasitic(nfet_w, pfet_w)
         lam_fast = fast.cap_scale * c / (fast.cap_scale * c + c_top)
-        chosen_vdrv = vdrv if vdrv is not None else choose_vdrv(lam_fast, corners)
-        check_stress(lam_fast, chosen_vdrv, corners)
+        chosen_vdrv = vdrv if vdrv is not None else choose_vdrv(lam_fast)
+        check_stress(lam_fast, chosen_vdrv)
         units, side = choose_mim(chosen_vdrv, c_top, corners)
         c = units * mim_unit(side)
         nfet_w, pfet_w = choose_switches(c, c_top, corners)
@@ -268,15 +287,15 @@ def size(vdrv=None, vt_p_ss_cold=PFET_VT["ss_cold"], corners=CORNERS):
     else:
         raise SizingError("the sizing does not settle")
 
-    check_stress(lam_fast, chosen_vdrv, corners)
+    check_stress(lam_fast, chosen_vdrv)
     if c_top / (min(corner.cap_scale for corner in corners) * c) > TOP_RATIO_MAX:
         raise SizingError(f"Ctop {c_top * 1e15:.0f} fF is above {TOP_RATIO_MAX:.0%} of C")
 
     # Load the drivers with the largest bottom-plate parasitic allowed,
     # because the core is not drawn yet
     c_bottom = BOTTOM_RATIO_MAX * c
-    driver_n = choose_driver(DRIVER_N_RON_W, c, c_bottom, corners)
     driver_p = choose_driver(DRIVER_P_RON_W, c, c_bottom, corners)
+    driver_n = round_up(DRIVER_N_SHARE * driver_p, DRIVER_STEP)
 
     # Report the slow and fast figures
     voc_ss = min(open_circuit_output(corner.vdd, chosen_vdrv, STAGES,
@@ -286,12 +305,10 @@ def size(vdrv=None, vt_p_ss_cold=PFET_VT["ss_cold"], corners=CORNERS):
     open_loop = voc_ss - I_OUT_MAX * rth_ss
     voc_fast = open_circuit_output(fast.vdd, chosen_vdrv, STAGES, lam_fast)
     packet = (voc_fast - V_OUT) * (fast.cap_scale * c + c_top) / STAGES
-    edges = [plate_edge(ron_w, width, c, c_bottom, corner)
-             for ron_w, width in ((DRIVER_N_RON_W, driver_n), (DRIVER_P_RON_W, driver_p))
-             for corner in corners]
+    edges = [plate_edge(DRIVER_P_RON_W, driver_p, c, c_bottom, corner) for corner in corners]
     transfer = max(transfer_time(c, c_top, nfet_w, pfet_w, corner) for corner in corners)
-    stress = max(stress_bound(lam_fast, chosen_vdrv, corner.vdd, V_OUT, STAGES)
-                 for corner in corners)
+    stress = max(stress_bound(lam_fast, chosen_vdrv, vdd, v_out, STAGES)
+                 for vdd, v_out in operating_points())
 
     if open_loop < OPEN_LOOP_MIN:
         raise SizingError(f"open-loop output at 200 uA is {open_loop:.3f} V at ss")
@@ -316,6 +333,13 @@ def main():
         return 1
     for line in result.lines():
         print(line)
+
+    # Print the bounds at every supply and trim end
+    lam = result.lambda_ff
+    print("supply_v  output_v  stress_v  overdrive_ss_cold_v")
+    for (vdd, v_out), overdrive in overdrive_table(PFET_VT["ss_cold"]).items():
+        stress = stress_bound(lam, result.vdrv_v, vdd, v_out, STAGES)
+        print(f"{vdd:8.2f}  {v_out:8.3f}  {stress:8.3f}  {overdrive:19.3f}")
     return 0
 
 

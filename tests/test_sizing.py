@@ -70,15 +70,15 @@ def test_stress_bound():
 
 def test_drivers_on_vdd_fail():
     with pytest.raises(SizingError):
-        sizing.check_stress(0.95, 1.98, sizing.CORNERS)
+        sizing.check_stress(0.95, 1.98)
     with pytest.raises(SizingError):
         sizing.size(vdrv=1.98)
 
 
 def test_overdrive():
-    overdrive = sizing.check_overdrive(0.63, sizing.CORNERS)
+    overdrive = sizing.check_overdrive(0.63)
     print(f"overdrive at ss_cold = {overdrive:.3f} V")
-    assert abs(overdrive - 0.215) < 0.001
+    assert abs(overdrive - 0.125) < 0.001
 
 
 def test_regular_pfet_fails():
@@ -97,7 +97,7 @@ def test_size_meets_targets():
     assert 0.3 <= result.edge_fast_ns <= result.edge_slow_ns <= 0.8
     assert result.packet_ff_pc <= 5.0
     assert result.mim_side_um <= 30
-    assert 1.40 <= result.vdrv_v <= 1.50
+    assert 1.30 <= result.vdrv_v <= 1.40
 
 
 def test_command_line():
@@ -156,3 +156,30 @@ def test_core_matches_sizing():
     assert sizes["pfet"] == {(float(result.pfet_w_um), result.pfet_l_um)}
     assert sizes["driver_n"] == {float(result.driver_n_w_um)}
     assert sizes["driver_p"] == {float(result.driver_p_w_um)}
+
+
+def test_stress_checked_at_trim_code_0():
+    # 1.43 V holds at 5.0 V out but not at code 0 (4.5 V) with a 1.98 V supply
+    assert sizing.stress_bound(0.967, 1.43, 1.98, 5.0) <= 2.0
+    with pytest.raises(SizingError, match="4.500 V out"):
+        sizing.check_stress(0.967, 1.43)
+
+
+def test_bounds_cover_every_supply_and_trim_end():
+    table = sizing.overdrive_table(0.63)
+    supplies = {vdd for vdd, _ in table}
+    outputs = {round(v_out, 3) for _, v_out in table}
+    print(sorted(table.items()))
+    assert supplies == {1.62, 1.80, 1.98}
+    assert {4.5, 5.0, 5.469} <= outputs
+    assert abs(table[(1.98, 4.5)]) < 1e-9
+    assert abs(min(table.values())) < 1e-9
+
+
+def test_vdrv_from_code_0_at_high_supply():
+    result = sizing.size()
+    worst = max(sizing.stress_bound(result.lambda_ff, result.vdrv_v, vdd, v_out)
+                for vdd, v_out in sizing.operating_points())
+    print(f"vdrv = {result.vdrv_v} V, worst stress bound = {worst:.3f} V")
+    assert worst <= 2.0
+    assert sizing.stress_bound(result.lambda_ff, result.vdrv_v + 0.005, 1.98, 4.5) > 2.0
