@@ -159,10 +159,10 @@ def test_core_matches_sizing():
 
 
 def test_stress_checked_at_trim_code_0():
-    # 1.43 V holds at 5.0 V out but not at code 0 (4.5 V) with a 1.98 V supply
-    assert sizing.stress_bound(0.967, 1.43, 1.98, 5.0) <= 2.0
+    # 1.40 V holds at 5.0 V out but not at code 0 (4.5 V) with a 1.98 V supply
+    assert sizing.stress_bound(0.967, 1.40, 1.98, 5.0) <= 2.0
     with pytest.raises(SizingError, match="4.500 V out"):
-        sizing.check_stress(0.967, 1.43)
+        sizing.check_stress(0.967, 1.40)
 
 
 def test_bounds_cover_every_supply_and_trim_end():
