@@ -12,13 +12,17 @@ TARGET_V = 5.0
 
 # Bench timing in microseconds, matching the decks in benches/
 TIMING = {
-    "startup": {"en": 0.02, "settled": (2.5, 3.0)},
-    "loadstep": {"before": (0.5, 1.0), "step": 1.0, "after": (1.0, 2.0), "stress": (0.1, 2.0)},
-    "ripple": {"window": (0.5, 1.5)},
-    "supply": {"window": (0.5, 1.5)},
-    "untrimmed": {"windows": ((0.5, 0.8), (1.1, 1.4), (1.7, 2.0))},
+    "startup": {"en": 0.02, "settled": (2.5, 3.0), "vref": (0.02, 1.0)},
+    "loadstep": {"before": (0.5, 1.0), "step": 1.0, "after": (1.0, 1.6), "stress": (0.1, 1.6)},
+    "ripple": {"window": (0.5, 1.0), "returned": 5.0e-3},
+    "supply": {"window": (0.5, 1.0)},
+    "untrimmed": {"windows": ((0.5, 2.3), (2.5, 2.8), (3.0, 3.3))},
 }
 MICRO = 1e-6
+VREF_V = 1.2
+
+# The pumped phase is the clock gate's output, one toggle for each pumped half cycle
+PHASE = "xdut.phase"
 
 
 def emit(name, value):
@@ -45,16 +49,33 @@ def supply_current(waves):
     return -wave(waves, "vsup#branch")
 
 
-def stress_and_bias(waves, netlist, start, stop):
-    devices, junctions = waveform.netlist_devices(netlist)
-    if not devices:
-        raise WaveformError(f"{netlist}: no 1.8 V device found")
-    volts, device, pair = waveform.device_stress(waves, devices, start, stop)
+def phase_level(waves):
+    return 0.5 * float(np.mean(wave(waves, "vdd")))
+
+
+def cycle_average(waves, value, window):
+    time = wave(waves, "time")
+    return waveform.cycle_average(time, value, wave(waves, PHASE), phase_level(waves),
+                                  *window_of(window))
+
+
+def stress_and_bias(waves, path, start, stop):
+    netlist = waveform.read_netlist(path)
+    if not netlist.devices:
+        raise WaveformError(f"{path}: no 1.8 V device found")
+    volts, device, pair = waveform.device_stress(waves, netlist.devices, start, stop)
     emit("stress_max_v", volts)
     note(f"largest stress on {device} between {pair[0]} and {pair[1]}")
+
+    # Device junctions and the tubs of the pump stages
+    junctions = netlist.junctions + waveform.tub_junctions(netlist)
     bias, junction = waveform.junction_forward_bias(waves, junctions, start, stop)
     emit("junction_forward_v", bias)
     note(f"largest forward bias on {junction}")
+
+    volts, mim = waveform.mim_voltage(waves, netlist.mims, start, stop)
+    emit("mim_max_v", volts)
+    note(f"largest voltage across a MIM on {mim}")
 
 
 def vdd_ring(waves, start, stop):
@@ -70,7 +91,7 @@ def startup(waves, netlist):
     time = wave(waves, "time")
     vout = wave(waves, "vout")
     start, stop = window_of(timing["settled"])
-    settled = waveform.settled_average(time, vout, start, stop)
+    settled = cycle_average(waves, vout, timing["settled"])
     emit("vout_avg_v", settled)
 
     # Rise time runs from en to the last entry into the 2% band of the settled output
@@ -84,14 +105,20 @@ def startup(waves, netlist):
     vdd_ring(waves, timing["en"] * MICRO, end)
     note(f"output at the end of the restart {float(vout[-1]):.4f} V")
 
+    # The reference pin sits behind 10 kOhm, so any charge the rail takes at en shows
+    vref_start, vref_stop = window_of(timing["vref"])
+    mask = (time >= vref_start) & (time <= vref_stop)
+    emit("vref_dip_mv", (VREF_V - float(np.min(wave(waves, "vref")[mask]))) * 1e3)
+
 
 def loadstep(waves, netlist):
     timing = TIMING["loadstep"]
     time = wave(waves, "time")
     vout = wave(waves, "vout")
-    before, step = window_of(timing["before"])
+    before_start, before_stop = waveform.cycle_window(
+        time, wave(waves, PHASE), phase_level(waves), *window_of(timing["before"]))
     after_start, after_stop = window_of(timing["after"])
-    disturbance = waveform.step_disturbance(time, vout, after_start, after_stop, before)
+    disturbance = waveform.step_disturbance(time, vout, after_start, after_stop, before_start)
     emit("disturbance_mv", disturbance * 1e3)
     stress_and_bias(waves, netlist, *window_of(timing["stress"]))
     vdd_ring(waves, *window_of(timing["stress"]))
@@ -104,11 +131,18 @@ def ripple(waves, netlist):
     start, stop = window_of(timing["window"])
     emit("ripple_mv", waveform.ripple(time, vout, start, stop) * 1e3)
 
-    # Efficiency is output power over supply power in the same window
+    # Charge that runs back from the output into the pump after each pumped phase
+    returned = waveform.returned_charge(time, wave(waves, "vpin#branch"), wave(waves, PHASE),
+                                        phase_level(waves), start, stop,
+                                        timing["returned"] * MICRO)
+    emit("returned_pc", returned * 1e12)
+
+    # Efficiency is output power over supply power over whole limit cycles
+    first, last = waveform.cycle_window(time, wave(waves, PHASE), phase_level(waves), start, stop)
     load = wave(waves, "vsink#branch")
     supply = wave(waves, "vsup") * supply_current(waves)
-    p_out = waveform.settled_average(time, vout * load, start, stop)
-    p_in = waveform.settled_average(time, supply, start, stop)
+    p_out = waveform.settled_average(time, vout * load, first, last)
+    p_in = waveform.settled_average(time, supply, first, last)
     if p_in <= 0:
         raise WaveformError("supply power is not positive")
     emit("efficiency_pct", 100.0 * p_out / p_in)
@@ -116,15 +150,14 @@ def ripple(waves, netlist):
 
 def supply(waves, netlist):
     time = wave(waves, "time")
-    start, stop = window_of(TIMING["supply"]["window"])
-    emit("idd_ma", waveform.settled_average(time, supply_current(waves), start, stop) * 1e3)
+    emit("idd_ma", cycle_average(waves, supply_current(waves), TIMING["supply"]["window"]) * 1e3)
 
 
 def untrimmed(waves, netlist):
     time = wave(waves, "time")
     vout = wave(waves, "vout")
     for window in TIMING["untrimmed"]["windows"]:
-        average = waveform.settled_average(time, vout, *window_of(window))
+        average = cycle_average(waves, vout, window)
         emit("error_pct", 100.0 * (average - TARGET_V) / TARGET_V)
 
 

@@ -5,14 +5,24 @@ import re
 import subprocess
 import sys
 
-from baolift import trim
+import numpy as np
+
+from baolift import trim, waveform
+from baolift.waveform import WaveformError
 
 TARGET_V = 5.0
 TEST_VDD = 1.8
 TEST_TEMP = 27
+VREF_V = 1.2
 READ_LOAD = 100e-6
 READ_WINDOW = (0.5e-6, 0.7e-6)
-LOAD_WINDOWS = ((0.0, (0.5e-6, 0.8e-6)), (100e-6, (1.1e-6, 1.4e-6)), (200e-6, (1.7e-6, 2.0e-6)))
+READ_STOP = "0.72u"
+
+# The loads in the order of the untrimmed bench: two 0 uA limit cycles first
+LOAD_STEPS = "0 0 2.3u 0 2.31u 100u 2.8u 100u 2.81u 200u"
+LOAD_WINDOWS = ((0.5e-6, 2.3e-6), (2.5e-6, 2.8e-6), (3.0e-6, 3.3e-6))
+LOAD_STOP = "3.32u"
+PHASE = "xdut.phase"
 TEMPLATE = os.path.join("benches", "trim_part.sp")
 
 
@@ -33,15 +43,16 @@ def expected_output(code):
     return 4.5 + 0.03125 * code
 
 
-def write_deck(folder, name, header_path, netlist, code, steps, stop, measures):
+def write_deck(folder, name, header_path, netlist, code, steps, stop, vref=VREF_V):
     template = open(TEMPLATE).read()
     fields = {
         "HEADER": header_path,
         "NETLIST": netlist,
-        "VREG": f"{expected_output(code):.5f}",
+        "VREG": f"{expected_output(code) * vref / VREF_V:.5f}",
+        "VREF": f"{vref:.4f}",
         "STEPS": steps,
         "STOP": stop,
-        "MEASURES": "\n".join(measures),
+        "RAW": name + ".raw",
     }
     for bit in range(5):
         fields[f"TRIM{bit}"] = "trim_hi" if code >> bit & 1 else "0"
@@ -56,7 +67,17 @@ def write_deck(folder, name, header_path, netlist, code, steps, stop, measures):
     return path
 
 
-def simulate(path, names):
+def cycle_averages(raw, windows):
+    waves = waveform.read_raw(raw)
+    for name in ("time", "vout", "vdd", PHASE):
+        if name not in waves:
+            raise BenchError(f"{raw}: vector {name} is missing")
+    level = 0.5 * float(np.mean(waves["vdd"]))
+    return [waveform.cycle_average(waves["time"], waves["vout"], waves[PHASE], level, *window)
+            for window in windows]
+
+
+def simulate(path):
     log = path[:-3] + ".log"
     env = dict(os.environ, ROOT=os.getcwd())
 
@@ -72,18 +93,18 @@ def simulate(path, names):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{path}: ngspice exited with {result.returncode}, see {log}")
-    values = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match and match.group(1) in names:
-            values[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"{path}: no value for {', '.join(missing)}, see {log}")
-    return values
+    raw = path[:-3] + ".raw"
+    if not os.path.isfile(raw):
+        raise BenchError(f"{path}: ngspice wrote no waveform, see {log}")
+    return raw
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    mode = argv[0] if argv else "trimmed"
+    if mode not in ("trimmed", "vref"):
+        print("usage: python3 -m baolift.trimbench [trimmed|vref]", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR")
     header_path = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -92,18 +113,26 @@ def main():
         return 2
     netlist = os.path.abspath(netlist)
 
+    # A moved reference must push the search off the mid code
+    vref = VREF_V
+    if mode == "vref":
+        text = os.environ.get("SIGNOFF_VREF")
+        if text is None:
+            print("the vref mode needs SIGNOFF_VREF from the row's 'at'", file=sys.stderr)
+            return 2
+        vref = float(text)
+
     try:
         # Write the tester's header
         tester = os.path.join(folder, "tester_header.spice")
         with open(tester, "w") as handle:
             handle.write(tester_header(open(header_path).read()))
 
-        # Read one code at 100 uA, as the tester does
+        # Read one code at 100 uA over whole limit cycles, as the tester does
         def read(code):
-            measures = [f"meas tran vout_avg avg v(vout) from={READ_WINDOW[0]} to={READ_WINDOW[1]}"]
-            steps = f"0 {READ_LOAD}"
-            deck = write_deck(folder, f"read_{code:02d}", tester, netlist, code, steps, "0.72u", measures)
-            value = simulate(deck, ["vout_avg"])["vout_avg"]
+            deck = write_deck(folder, f"read_{code:02d}", tester, netlist, code,
+                              f"0 {READ_LOAD}", READ_STOP, vref)
+            value = cycle_averages(simulate(deck), [READ_WINDOW])[0]
             print(f"code {code} reads {value:.4f} V", flush=True)
             return value
 
@@ -111,22 +140,21 @@ def main():
         print(f"trim_code = {code}")
         print(f"trim_readings = {len(readings)}")
 
+        if mode == "vref":
+            value = dict(readings)[code]
+            print(f"error_pct = {100.0 * (value - TARGET_V) / TARGET_V:.4f}")
+            return 0
+
         # Measure the three loads at the corner with the chosen code
-        measures = []
-        names = []
-        for index, (_, (start, stop)) in enumerate(LOAD_WINDOWS):
-            measures.append(f"meas tran vout_load{index} avg v(vout) from={start} to={stop}")
-            names.append(f"vout_load{index}")
-        steps = "0 0 0.8u 0 0.81u 100u 1.4u 100u 1.41u 200u"
-        deck = write_deck(folder, "trimmed", os.path.abspath(header_path), netlist, code, steps,
-                          "2.02u", measures)
-        values = simulate(deck, names)
-    except (BenchError, trim.TrimError, OSError) as error:
+        deck = write_deck(folder, "trimmed", os.path.abspath(header_path), netlist, code,
+                          LOAD_STEPS, LOAD_STOP)
+        values = cycle_averages(simulate(deck), LOAD_WINDOWS)
+    except (BenchError, WaveformError, trim.TrimError, OSError, ValueError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
 
-    for name in names:
-        print(f"error_pct = {100.0 * (values[name] - TARGET_V) / TARGET_V:.4f}")
+    for value in values:
+        print(f"error_pct = {100.0 * (value - TARGET_V) / TARGET_V:.4f}")
     return 0
 
 

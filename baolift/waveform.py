@@ -273,13 +273,28 @@ def _positional(words):
     return [word for word in words if "=" not in word]
 
 
+@dataclass(frozen=True)
+class Netlist:
+    devices: list
+    junctions: list
+    mims: list
+    instances: dict
+
+
 def netlist_devices(path):
+    netlist = read_netlist(path)
+    return netlist.devices, netlist.junctions
+
+
+def read_netlist(path):
     subcircuits = {}
     top = []
     globals_ = set(GROUND_NAMES)
     _read_netlist(os.path.abspath(path), subcircuits, top, globals_, set())
     devices = []
     junctions = []
+    mims = []
+    placed = {}
 
     def net(name, prefix, ports):
         if name in ports:
@@ -313,6 +328,13 @@ def netlist_devices(path):
                     junctions.append(Junction(name + ":source", device.source, device.body))
                 continue
 
+            # Record MIM capacitors by their two plates
+            if model.endswith("cap_mim_m3_1") or model.endswith("cap_mim_m3_2"):
+                if len(nodes) < 2:
+                    raise WaveformError(f"{name}: a MIM needs two nodes")
+                mims.append((name, nodes[0], nodes[1]))
+                continue
+
             # Record diodes, anode first
             if words[0][0] == "d" or (model.startswith(KIT_PREFIX) and "diode" in model):
                 if len(nodes) < 2:
@@ -328,10 +350,85 @@ def netlist_devices(path):
             if len(port_names) != len(nodes):
                 raise WaveformError(f"{name}: {model} has {len(port_names)} ports, "
                                     f"{len(nodes)} nodes are given")
-            expand(body, name + ".", dict(zip(port_names, nodes)), depth + 1)
+            ports_here = dict(zip(port_names, nodes))
+            placed.setdefault(model, []).append((name, ports_here))
+            expand(body, name + ".", ports_here, depth + 1)
 
     expand(top, "", {}, 0)
-    return devices, junctions
+    return Netlist(devices, junctions, mims, placed)
+
+
+def tub_junctions(netlist, core="baolift_core", stages=("st1", "st2", "st3")):
+    """Each stage's p-well (its input) over its deep n-well (its output), and each deep
+    n-well over the substrate"""
+    found = netlist.instances.get(core, [])
+    if len(found) != 1:
+        raise WaveformError(f"expected one {core} instance, found {len(found)}")
+    name, ports = found[0]
+    chain = [ports["vdd"]] + [f"{name}.{stage}" for stage in stages] + [ports["vout"]]
+    junctions = []
+    for index, (low, high) in enumerate(zip(chain, chain[1:]), start=1):
+        junctions.append(Junction(f"{name}:tub{index}:pwell", low, high))
+        junctions.append(Junction(f"{name}:tub{index}:substrate", "0", high))
+    return junctions
+
+
+def mim_voltage(waves, mims, start=None, stop=None):
+    mask = _window_mask(waves, start, stop)
+    worst = (-1.0, None)
+    for name, top, bottom in mims:
+        difference = _net_wave(waves, top) - _net_wave(waves, bottom)
+        peak = float(np.max(np.abs(np.broadcast_to(difference, mask.shape)[mask])))
+        if peak > worst[0]:
+            worst = (peak, name)
+    if worst[1] is None:
+        raise WaveformError("no MIM capacitors to measure")
+    return worst
+
+
+def crossings(time, value, level, direction=0):
+    """Times where value crosses level, rising (1), falling (-1) or either (0)"""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(value, dtype=float) > level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        change = change[above[change + 1]]
+    elif direction < 0:
+        change = change[~above[change + 1]]
+    value = np.asarray(value, dtype=float)
+    before, after = value[change], value[change + 1]
+    fraction = (level - before) / (after - before)
+    return time[change] + fraction * (time[change + 1] - time[change])
+
+
+def cycle_window(time, phase, level, start, stop, cycles=1):
+    """The span between the first and last pumped phase inside start to stop"""
+    toggles = crossings(time, phase, level)
+    toggles = toggles[(toggles >= start) & (toggles <= stop)]
+    if len(toggles) < cycles + 1:
+        raise WaveformError(f"{len(toggles)} pumped phases between {start} and {stop}, "
+                            f"fewer than the {cycles + 1} that whole cycles need")
+    return float(toggles[0]), float(toggles[-1])
+
+
+def cycle_average(time, value, phase, level, start, stop):
+    first, last = cycle_window(time, phase, level, start, stop)
+    return settled_average(time, value, first, last)
+
+
+def returned_charge(time, current, phase, level, start, stop, span):
+    """Largest charge flowing back into the source within span after a pumped phase"""
+    toggles = crossings(time, phase, level)
+    toggles = toggles[(toggles >= start) & (toggles + span <= stop)]
+    if len(toggles) == 0:
+        raise WaveformError(f"no pumped phase between {start} and {stop}")
+    backward = np.minimum(np.asarray(current, dtype=float), 0.0)
+    worst = 0.0
+    for toggle in toggles:
+        window_time, window_value = _window(time, backward, toggle, toggle + span)
+        area = np.sum(np.diff(window_time) * (window_value[1:] + window_value[:-1]) / 2)
+        worst = max(worst, float(-area))
+    return worst
 
 
 def _net_wave(waves, name):

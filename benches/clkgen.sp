@@ -1,8 +1,8 @@
-Baolift clock generator dead time and bottom-plate edges
+Baolift phase splitter and bottom-plate edges
 .options num_threads=1
 
 vsup vdd 0 {vdd}
-vdrv vdrv 0 1.43
+vdrv vdrv 0 1.355
 vout vout 0 5
 
 * Phase from the clock gate, toggling every 10 ns
@@ -20,27 +20,28 @@ xcore ck_a ck_b vdrv vout vdd 0 baolift_core
 .control
 run
 meas tran vdd_level find v(vdd) at=1n
-let half = vdd_level/2
-let low = 0.1*1.43
-let high = 0.9*1.43
+let low = 0.1*1.355
+let mid = 0.5*1.355
+let vhalf = 0.5*vdd_level
+let high = 0.9*1.355
 
-* Measure the last two cycles
-meas tran gap_ab trig v(ck_a) val=$&half fall=5 targ v(ck_b) val=$&half rise=5
-meas tran gap_ba trig v(ck_b) val=$&half fall=5 targ v(ck_a) val=$&half rise=5
-meas tran rise_a trig v(xcore.xs2.plate_a) val=$&low rise=5 targ v(xcore.xs2.plate_a) val=$&high rise=5
-meas tran fall_a trig v(xcore.xs2.plate_a) val=$&high fall=5 targ v(xcore.xs2.plate_a) val=$&low fall=5
-meas tran delay_a trig v(phase) val=$&half rise=5 targ v(xcore.xs2.plate_a) val=0.715 rise=5
+* Measure the first cycle after 85 ns, the pump near its ladder
+meas tran rise_a trig v(xcore.xs2.plate_a) val=$&low rise=1 td=85n targ v(xcore.xs2.plate_a) val=$&high rise=1 td=85n
+meas tran fall_a trig v(xcore.xs2.plate_a) val=$&high fall=1 td=85n targ v(xcore.xs2.plate_a) val=$&low fall=1 td=85n
+meas tran lead_a trig v(xcore.xs2.plate_a) val=$&mid rise=1 td=85n targ v(xcore.xs2.plate_b) val=$&mid fall=1 td=85n
+meas tran lead_b trig v(xcore.xs2.plate_b) val=$&mid rise=1 td=85n targ v(xcore.xs2.plate_a) val=$&mid fall=1 td=85n
+meas tran delay_a trig v(phase) val=$&vhalf rise=1 td=85n targ v(xcore.xs2.plate_a) val=$&mid rise=1 td=85n
 
 * Report in ns
-let dead_ab = gap_ab*1e9
-let dead_ba = gap_ba*1e9
 let edge_rise = rise_a*1e9
 let edge_fall = fall_a*1e9
+let lead_ab = lead_a*1e9
+let lead_ba = lead_b*1e9
 let delay = delay_a*1e9
-echo "dead_time_ns = $&dead_ab"
-echo "dead_time_ns = $&dead_ba"
 echo "plate_edge_ns = $&edge_rise"
 echo "plate_edge_ns = $&edge_fall"
+echo "plate_lead_ns = $&lead_ab"
+echo "plate_lead_ns = $&lead_ba"
 echo "phase_to_plate_ns = $&delay"
 .endc
 .end

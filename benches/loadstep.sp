@@ -32,7 +32,7 @@ vstep step 0 pwl(0 0 1u 0 1.01u 200u)
 vsink vout sink 0
 bsink sink 0 i=v(step)*min(1, max(v(sink), 0)/0.3)
 
-.tran 0.1n 2.02u 0 0.5n
+.tran 0.1n 1.62u 0 0.5n
 .control
 run
 write loadstep.raw

@@ -24,7 +24,10 @@ rtrim2 0 trim2 200
 rtrim1 0 trim1 200
 rtrim0 0 trim0 200
 
-xdut vdd 0 clk vref en trim4 trim3 trim2 trim1 trim0 vout baolift
+xdut vdd 0 clk vref en trim4 trim3 trim2 trim1 trim0 vout_pin baolift
+
+* Output current, to see charge running back into the pump
+vpin vout_pin vout 0
 
 * Load: 100 pF and 200 uA
 cload vout 0 100p
@@ -32,8 +35,8 @@ vstep step 0 200u
 vsink vout sink 0
 bsink sink 0 i=v(step)*min(1, max(v(sink), 0)/0.3)
 
-.save v(vout) v(vsup) i(vsup) i(vsink)
-.tran 0.1n 1.52u 0 0.5n
+.save v(vout) v(vdd) v(vsup) v(xdut.phase) i(vsup) i(vsink) i(vpin)
+.tran 0.1n 1.02u 0 0.5n
 .control
 run
 write ripple.raw

@@ -26,7 +26,7 @@ vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
 rclk clk_src clk 200
 ven en_src 0 {vdd}
 ren en_src en 200
-vref vref_src 0 1.2
+vref vref_src 0 @VREF@
 rref vref_src vref 10k
 
 * Trim code
@@ -45,10 +45,10 @@ vstep step 0 pwl(@STEPS@)
 vsink vout sink 0
 bsink sink 0 i=v(step)*min(1, max(v(sink), 0)/0.3)
 
-.save v(vout)
+.save v(vout) v(vdd) v(xdut.phase)
 .tran 0.1n @STOP@ 0 0.5n
 .control
 run
-@MEASURES@
+write @RAW@
 .endc
 .end

@@ -8,9 +8,11 @@ import subprocess
 import numpy as np
 import pytest
 
-from baolift.waveform import (Device, Junction, WaveformError, device_stress,
-                              junction_forward_bias, netlist_devices, read_raw,
-                              rise_time, ripple, settled_average, step_disturbance)
+from baolift.waveform import (Device, Junction, WaveformError, crossings, cycle_average,
+                              device_stress, junction_forward_bias, mim_voltage,
+                              netlist_devices, read_netlist, read_raw, returned_charge,
+                              rise_time, ripple, settled_average, step_disturbance,
+                              tub_junctions)
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -233,3 +235,85 @@ def test_junction_forward_bias_picks_worst(first_worse):
     assert volts == pytest.approx(0.0)
     with pytest.raises(WaveformError):
         junction_forward_bias(waves, [Junction("lost", "a", "nowhere")])
+
+
+def test_tub_junctions_follow_the_stage_chain():
+    netlist = read_netlist(os.path.join(CASES, "core_tubs.sp"))
+    tubs = tub_junctions(netlist)
+    print(tubs)
+    assert [(tub.anode, tub.cathode) for tub in tubs[::2]] == [
+        ("supply", "xcore.st1"), ("xcore.st1", "xcore.st2"),
+        ("xcore.st2", "xcore.st3"), ("xcore.st3", "out")]
+    assert all(tub.anode == "0" for tub in tubs[1::2])
+
+    # A stage input 0.6 V above its output is a forward-biased tub
+    time = np.linspace(0, 1e-6, 11)
+    waves = {"time": time, "supply": np.full(11, 1.8), "xcore.st1": np.full(11, 1.2),
+             "xcore.st2": np.full(11, 2.0), "xcore.st3": np.full(11, 3.0),
+             "out": np.full(11, 4.0)}
+    bias, name = junction_forward_bias(waves, tubs)
+    assert abs(bias - 0.6) < 1e-12
+    assert name.endswith("tub1:pwell")
+
+
+def test_tubs_need_one_core():
+    netlist = read_netlist(os.path.join(CASES, "nested.sp"))
+    with pytest.raises(WaveformError):
+        tub_junctions(netlist)
+
+
+def test_mim_voltage_reads_both_plates():
+    netlist = read_netlist(os.path.join(CASES, "core_tubs.sp"))
+    assert len(netlist.mims) == 4
+    time = np.linspace(0, 1e-6, 11)
+    waves = {"time": time, "supply": np.full(11, 1.8), "xcore.st1": np.full(11, 2.5),
+             "xcore.st2": np.full(11, 3.0), "xcore.st3": np.full(11, 4.0),
+             "out": np.linspace(4.0, 9.5, 11)}
+    volts, name = mim_voltage(waves, netlist.mims)
+    assert abs(volts - 5.5) < 1e-12
+    assert name == "xcore.xs4.xc"
+
+
+def limit_cycle(period, cycles, step=1e-9):
+    # A sawtooth output with one phase toggle at each pump
+    time = np.arange(0, period * cycles + step / 2, step)
+    position = (time % period) / period
+    vout = 5.05 - 0.1 * position
+    phase = np.where((time // period) % 2 == 0, 0.0, 1.8)
+    return time, vout, phase
+
+
+def test_cycle_average_spans_whole_cycles():
+    time, vout, phase = limit_cycle(0.7e-6, 4)
+
+    # A window that cuts cycles would read high; whole cycles read the mean
+    average = cycle_average(time, vout, phase, 0.9, 0.1e-6, 2.5e-6)
+    print(f"average = {average:.5f} V")
+    assert abs(average - 5.0) < 2e-4
+    assert abs(settled_average(time, vout, 0.1e-6, 2.5e-6) - 5.0) > 1.5e-3
+
+
+def test_cycle_average_fails_on_one_pump():
+    time, vout, phase = limit_cycle(0.7e-6, 2)
+    with pytest.raises(WaveformError, match="whole cycles"):
+        cycle_average(time, vout, phase, 0.9, 0.8e-6, 1.35e-6)
+
+
+def test_returned_charge_counts_only_backward_current():
+    time = np.arange(0, 100e-9, 0.01e-9)
+    phase = np.where(time < 40e-9, 0.0, 1.8)
+
+    # 1 mA back for 2 ns after the toggle, then 2 mA forward
+    current = np.where((time > 40.5e-9) & (time < 42.5e-9), -1e-3, 0.0)
+    current = np.where((time > 43e-9) & (time < 45e-9), 2e-3, current)
+    charge = returned_charge(time, current, phase, 0.9, 10e-9, 90e-9, 5e-9)
+    print(f"returned = {charge * 1e12:.3f} pC")
+    assert abs(charge - 2e-12) < 0.05e-12
+
+
+def test_crossings_by_direction():
+    time = np.linspace(0, 4, 401)
+    value = np.sin(2 * np.pi * time / 2)
+    assert len(crossings(time, value, 0.5, 1)) == 2
+    assert len(crossings(time, value, 0.5, -1)) == 2
+    assert len(crossings(time, value, 0.5)) == 4
