@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: startup sizing test signoff check crossings
+.PHONY: startup sizing test signoff check crossings modes
 
 # Start-up of the whole circuit at typical
 startup:
@@ -27,3 +27,27 @@ signoff:
 	done
 
 check: sizing test signoff
+
+# Block benches at the crossings of the ranges, outside CI
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_rc_high ss_hot_rc_high ff_hot_rc_low
+CROSSING_BENCHES := divider comparator clkgate clkgen rail rail_load
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+		echo "signoff sim crossings/baolift_crossings.toml $$bench --corner $$corner --samples 0"; \
+		signoff sim crossings/baolift_crossings.toml $$bench --corner $$corner --samples 0 \
+			> build/crossings/$$bench.$$corner.log 2>&1; \
+		grep "^$$bench $$corner:\|^row " build/crossings/$$bench.$$corner.log; \
+	done; done
+
+# Mode sequences of the whole circuit, outside CI
+MODE_CORNERS ?= ff_hot
+MODE_BENCHES := startup_code0 startup_code31 en_early clk_stop load_release vdd_ramp
+modes:
+	@mkdir -p build/crossings
+	@for corner in $(MODE_CORNERS); do for bench in $(MODE_BENCHES); do \
+		echo "signoff sim crossings/baolift_crossings.toml $$bench --corner $$corner --samples 0"; \
+		signoff sim crossings/baolift_crossings.toml $$bench --corner $$corner --samples 0 \
+			> build/crossings/$$bench.$$corner.log 2>&1; \
+		grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log; \
+	done; done

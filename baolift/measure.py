@@ -161,8 +161,17 @@ def untrimmed(waves, netlist):
         emit("error_pct", 100.0 * (average - TARGET_V) / TARGET_V)
 
 
+def mode(waves, netlist):
+    # Mode sequences: the limits over the whole run and where the output ends
+    time = wave(waves, "time")
+    vout = wave(waves, "vout")
+    stress_and_bias(waves, netlist, 0.0, float(time[-1]))
+    emit("vout_max_v", float(np.max(vout)))
+    emit("vout_end_v", float(vout[-1]))
+
+
 BENCHES = {"startup": startup, "loadstep": loadstep, "ripple": ripple,
-           "supply": supply, "untrimmed": untrimmed}
+           "supply": supply, "untrimmed": untrimmed, "mode": mode}
 
 
 def main(argv=None):
