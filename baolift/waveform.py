@@ -359,17 +359,35 @@ def read_netlist(path):
 
 
 def tub_junctions(netlist, core="baolift_core", stages=("st1", "st2", "st3")):
-    """Each stage's p-well (its input) over its deep n-well (its output), and each deep
-    n-well over the substrate"""
+    """Each pump tub's p-well over its deep n-well, and the deep n-well over the substrate
+
+    A tub is found as the body of a refill NMOS and the body of a transfer PMOS that share
+    a top plate, so the schematic and the flat extracted core read alike."""
     found = netlist.instances.get(core, [])
     if len(found) != 1:
         raise WaveformError(f"expected one {core} instance, found {len(found)}")
     name, ports = found[0]
-    chain = [ports["vdd"]] + [f"{name}.{stage}" for stage in stages] + [ports["vout"]]
+    chain = set(ports.values()) | {f"{name}.{stage}" for stage in stages} | {"0"}
+    inside = [device for device in netlist.devices if device.name.startswith(name + ".")]
+    plates = {}
+    for device in inside:
+        if device.model.endswith("nfet_01v8_lvt"):
+            for node in (device.drain, device.source):
+                if node not in chain:
+                    plates.setdefault(node, set()).add(device.body)
+    tubs = set()
+    for device in inside:
+        if device.model.endswith("pfet_01v8_lvt"):
+            for node in (device.drain, device.source):
+                for pwell in plates.get(node, ()):
+                    tubs.add((pwell, device.body))
+    if not tubs:
+        raise WaveformError(f"no pump tub found in {name}")
     junctions = []
-    for index, (low, high) in enumerate(zip(chain, chain[1:]), start=1):
-        junctions.append(Junction(f"{name}:tub{index}:pwell", low, high))
-        junctions.append(Junction(f"{name}:tub{index}:substrate", "0", high))
+    for pwell, nwell in sorted(tubs):
+        junctions.append(Junction(f"tub {pwell} over {nwell}", pwell, nwell))
+    for nwell in sorted({nwell for _, nwell in tubs}):
+        junctions.append(Junction(f"substrate under {nwell}", "0", nwell))
     return junctions
 
 

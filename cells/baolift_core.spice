@@ -28,15 +28,23 @@ xn4 plate n3 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.4 as=5.8 pd=3
 xdrv_a ck_a plate_a vdrv vdd vss baolift_driver
 xdrv_b ck_b plate_b vdrv vdd vss baolift_driver
 
-* Refill switches, p-well tied to the stage input
+* Refill switches in the tub's p-well
 * 20 um: refill within 1.4 ns with 1.38 V of gate drive
-xna top_a top_b in in sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.5 as=4.6 pd=24 ps=31
-xnb top_b top_a in in sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.5 as=4.6 pd=24 ps=31
+xna top_a top_b in pw sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.5 as=4.6 pd=24 ps=31
+xnb top_b top_a in pw sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.5 as=4.6 pd=24 ps=31
 
-* Transfer switches, n-well tied to the stage output
+* Transfer switches in the tub's deep n-well
 * 60 um at L 0.35: 0.85 V of gate drive at the end of a transfer at ss_cold
-xpa top_a top_b out out sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=10.4 as=12.2 pd=73 ps=86
-xpb top_b top_a out out sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=10.4 as=12.2 pd=73 ps=86
+xpa top_a top_b out nw sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=10.4 as=12.2 pd=73 ps=86
+xpb top_b top_a out nw sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=10.4 as=12.2 pd=73 ps=86
+
+* Well-bias switches: the p-well follows the lower, the deep n-well the higher of in and out
+* In start-up the output is below the input, and fixed ties would forward-bias the tub by 1.5 V.
+* Small devices: they carry only the well's junction charge.
+xwn1 pw out in pw sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xwn2 pw in out pw sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xwp1 nw in out nw sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xwp2 nw out in nw sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * Flying caps, top plate (capm) on the stage node
 * four 30 um units: 7.3 pF for the open-loop output at ss with vdrv at 1.355 V

@@ -133,9 +133,9 @@ def core_sizes(path):
         if model.endswith("cap_mim_m3_1"):
             sizes["mim"].add((float(params["w"]), float(params["l"])))
             units[nodes[1]] = units.get(nodes[1], 0) + 1
-        elif model.endswith("nfet_01v8_lvt"):
+        elif model.endswith("nfet_01v8_lvt") and nodes[1].startswith("top"):
             sizes["nfet"].add(float(params["w"]))
-        elif model.endswith("pfet_01v8_lvt"):
+        elif model.endswith("pfet_01v8_lvt") and nodes[1].startswith("top"):
             sizes["pfet"].add((float(params["w"]), float(params["l"])))
         elif nodes[1] == "plate" and model.endswith("nfet_01v8"):
             sizes["driver_n"].add(float(params["w"]))

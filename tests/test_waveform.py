@@ -237,23 +237,25 @@ def test_junction_forward_bias_picks_worst(first_worse):
         junction_forward_bias(waves, [Junction("lost", "a", "nowhere")])
 
 
-def test_tub_junctions_follow_the_stage_chain():
+def test_tub_junctions_pair_each_stage_wells():
     netlist = read_netlist(os.path.join(CASES, "core_tubs.sp"))
     tubs = tub_junctions(netlist)
     print(tubs)
-    assert [(tub.anode, tub.cathode) for tub in tubs[::2]] == [
-        ("supply", "xcore.st1"), ("xcore.st1", "xcore.st2"),
-        ("xcore.st2", "xcore.st3"), ("xcore.st3", "out")]
-    assert all(tub.anode == "0" for tub in tubs[1::2])
+    pairs = [(tub.anode, tub.cathode) for tub in tubs if tub.anode != "0"]
+    assert pairs == [(f"xcore.xs{stage}.pw", f"xcore.xs{stage}.nw") for stage in range(1, 5)]
+    assert sorted(tub.cathode for tub in tubs if tub.anode == "0") == [
+        f"xcore.xs{stage}.nw" for stage in range(1, 5)]
 
-    # A stage input 0.6 V above its output is a forward-biased tub
+    # A p-well 0.6 V above its deep n-well is a forward-biased tub
     time = np.linspace(0, 1e-6, 11)
-    waves = {"time": time, "supply": np.full(11, 1.8), "xcore.st1": np.full(11, 1.2),
-             "xcore.st2": np.full(11, 2.0), "xcore.st3": np.full(11, 3.0),
-             "out": np.full(11, 4.0)}
+    waves = {"time": time}
+    for stage in range(1, 5):
+        waves[f"xcore.xs{stage}.pw"] = np.full(11, 1.0 * stage)
+        waves[f"xcore.xs{stage}.nw"] = np.full(11, 1.0 * stage + 0.8)
+    waves["xcore.xs3.pw"] = np.full(11, 4.4)
     bias, name = junction_forward_bias(waves, tubs)
     assert abs(bias - 0.6) < 1e-12
-    assert name.endswith("tub1:pwell")
+    assert name == "tub xcore.xs3.pw over xcore.xs3.nw"
 
 
 def test_tubs_need_one_core():
@@ -267,8 +269,10 @@ def test_mim_voltage_reads_both_plates():
     assert len(netlist.mims) == 4
     time = np.linspace(0, 1e-6, 11)
     waves = {"time": time, "supply": np.full(11, 1.8), "xcore.st1": np.full(11, 2.5),
-             "xcore.st2": np.full(11, 3.0), "xcore.st3": np.full(11, 4.0),
-             "out": np.linspace(4.0, 9.5, 11)}
+             "xcore.st2": np.full(11, 3.0), "xcore.st3": np.full(11, 4.0)}
+    for stage in range(1, 5):
+        waves[f"xcore.xs{stage}.top"] = np.full(11, 4.0)
+    waves["xcore.xs4.top"] = np.linspace(4.0, 9.5, 11)
     volts, name = mim_voltage(waves, netlist.mims)
     assert abs(volts - 5.5) < 1e-12
     assert name == "xcore.xs4.xc"

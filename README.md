@@ -84,7 +84,7 @@ signoff/pending.
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | core rail |
 | vss | ground | 0 V | substrate and ground |
-| clk | input | logic | 50 MHz, 50% duty |
+| clk | input | logic | 50 MHz, 50% duty; if it stops for about 0.5 us with en high, the driver rail discharges and ramps again when clk returns |
 | vref | input | 1.2 V | reference from the bandgap |
 | en | input | logic | high runs the pump; low holds the phase and discharges the driver rail |
 | trim[4:0] | input | logic | static trim code; 16 is nominal, a higher code raises the output by 0.625% a code |
@@ -98,8 +98,8 @@ The ready output and its control logic are not built yet.
 |---|---|---|
 | baolift_clkgate | cells/baolift_clkgate.spice | clock buffer, a strobe at every clk edge, phase toggle on a resolved "up" |
 | baolift_comparator | cells/baolift_comparator.spice | resistor-biased preamplifier, StrongARM latch, SR latch and a done flag |
-| baolift_clkgen | cells/baolift_clkgen.spice | non-overlapping two-phase generator |
-| baolift_rail | cells/baolift_rail.spice | PMOS-pass regulator for the driver rail, with the vdrv and vdd decoupling |
+| baolift_clkgen | cells/baolift_clkgen.spice | complementary two-phase splitter; the rising bottom plate leads the falling one |
+| baolift_rail | cells/baolift_rail.spice | PMOS-pass regulator for the 1.355 V driver rail with a clock-timed soft start, a clock watch, and the vdrv and vdd decoupling |
 | baolift_core | cells/baolift_core.spice | eight bottom-plate drivers and four cross-coupled stages |
 | baolift_divider | cells/baolift_divider.spice | 1 MOhm res_xhigh_po string with speed-up capacitors and the trim tap tree |
 
