@@ -73,13 +73,13 @@ proc mos {name spec x y {flip 0}} {
     select cell $name
     if {$flip} {sideways}
     lassign [select bbox] x1 y1 x2 y2
-    set half_w [expr {($x2 - $x1) / 400.0}]
-    set half_h [expr {($y2 - $y1) / 400.0}]
+    set half_width [expr {($x2 - $x1) / 400.0}]
+    set half_height [expr {($y2 - $y1) / 400.0}]
     switch [lindex $x 0] {
-        left {set x [expr {[lindex $x 1] + $half_w}]}
-        right {set x [expr {[lindex $x 1] - $half_w}]}
+        left {set x [expr {[lindex $x 1] + $half_width}]}
+        right {set x [expr {[lindex $x 1] - $half_width}]}
     }
-    move to [grid [expr {$x - $half_w}]] [grid [expr {$y - $half_h}]]
+    move to [grid [expr {$x - $half_width}]] [grid [expr {$y - $half_height}]]
     select clear
 
     # Finger pitch of the generator: alternating gate contacts below 0.48 um
@@ -90,9 +90,9 @@ proc mos {name spec x y {flip 0}} {
         lappend strips [expr {$x + ($i - $fingers / 2.0) * $pitch}]
     }
     set gate_gap [expr {[string match p* $device] ? 0.205 : 0.16}]
-    set ring [expr {$flip ? $x - $half_w + 0.265 : $x + $half_w - 0.265}]
+    set ring [expr {$flip ? $x - $half_width + 0.265 : $x + $half_width - 0.265}]
     return [dict create x $x y $y finger $finger fingers $fingers strips $strips \
-        half_w $half_w half_h $half_h gate_gap $gate_gap ring $ring flip $flip]
+        half_width $half_width half_height $half_height gate_gap $gate_gap ring $ring flip $flip]
 }
 
 # Via1 on a 0.23 um strip: the strip is widened by the cut and lengthened to
@@ -148,6 +148,7 @@ proc gates {d spine} {
 # Bottom-plate driver: four inverters left to right, PMOS above NMOS
 proc draw_driver {} {
     global size row_n row_p vss_strap vdrv_strap vdd_line
+    puts "drawing baolift_driver"
     load baolift_driver -silent
     cellname delete (UNNAMED)
     set x 1.05
@@ -159,7 +160,7 @@ proc draw_driver {} {
 
         # Place the pair on one column centre
         set p [mos xp$stage $p_spec [list left $x] $row_p]
-        set width [expr {2 * [dict get $p half_w]}]
+        set width [expr {2 * [dict get $p half_width]}]
         set centre [dict get $p x]
         set n [mos xn$stage $n_spec $centre $row_n]
 
@@ -252,6 +253,7 @@ proc riser {x y track} {
 proc draw_stage {} {
     global size tile centre driver_x row_tub ck_a ck_b vdd_line vss_strap vdrv_strap
     global track_a track_b cap_bar cap_base stage_wire unit columns rows driver_box
+    puts "drawing baolift_stage"
     load baolift_stage -silent
     set y $row_tub
 
@@ -287,27 +289,27 @@ proc draw_stage {} {
     # Switches: NMOS pair at the centre, PMOS outside, branch b mirrored
     set na [mos xna $size(refill) [list right [expr {$centre - 0.5}]] $y]
     set nb [mos xnb $size(refill) [list left [expr {$centre + 0.5}]] $y 1]
-    set na_left [expr {[dict get $na x] - [dict get $na half_w]}]
-    set nb_right [expr {[dict get $nb x] + [dict get $nb half_w]}]
+    set na_left [expr {[dict get $na x] - [dict get $na half_width]}]
+    set nb_right [expr {[dict get $nb x] + [dict get $nb half_width]}]
     set pa [mos xpa $size(transfer) [list right [expr {$na_left - 1.4}]] $y]
     set pb [mos xpb $size(transfer) [list left [expr {$nb_right + 1.4}]] $y 1]
-    set pa_left [expr {[dict get $pa x] - [dict get $pa half_w]}]
-    set pa_right [expr {[dict get $pa x] + [dict get $pa half_w]}]
-    set pb_left [expr {[dict get $pb x] - [dict get $pb half_w]}]
-    set pb_right [expr {[dict get $pb x] + [dict get $pb half_w]}]
+    set pa_left [expr {[dict get $pa x] - [dict get $pa half_width]}]
+    set pa_right [expr {[dict get $pa x] + [dict get $pa half_width]}]
+    set pb_left [expr {[dict get $pb x] - [dict get $pb half_width]}]
+    set pb_right [expr {[dict get $pb x] + [dict get $pb half_width]}]
 
     # Deep n-well tub: n-well ring over its edge, isolated p-well inside
-    set half_tub [expr {[dict get $na half_h] + 0.6}]
-    set dnw_x1 [expr {$pa_left - 1.1}]
-    set dnw_x2 [expr {$pb_right + 1.1}]
-    set dnw_y1 [expr {$y - $half_tub - 1.03}]
-    set dnw_y2 [expr {$y + $half_tub + 1.03}]
-    rect dnwell $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
-    rect nwell [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}]
+    set half_tub [expr {[dict get $na half_height] + 0.6}]
+    set tub_x1 [expr {$pa_left - 1.1}]
+    set tub_x2 [expr {$pb_right + 1.1}]
+    set tub_y1 [expr {$y - $half_tub - 1.03}]
+    set tub_y2 [expr {$y + $half_tub + 1.03}]
+    rect dnwell $tub_x1 $tub_y1 $tub_x2 $tub_y2
+    rect nwell [expr {$tub_x1 - 0.4}] [expr {$tub_y1 - 0.4}] [expr {$tub_x2 + 0.4}] [expr {$tub_y2 + 0.4}]
     rect pwell $pa_right [expr {$y - $half_tub}] $pb_left [expr {$y + $half_tub}]
-    tap_ring [expr {$dnw_x1 - 2.0}] [expr {$dnw_y1 - 2.0}] [expr {$dnw_x2 + 2.0}] [expr {$dnw_y2 + 2.0}]
-    for {set x [expr {$dnw_x1 - 1.0}]} {$x < $dnw_x2 + 1.0} {set x [expr {$x + 2.0}]} {
-        cut via1 $x [expr {$dnw_y1 - 1.7}] 0.4 0.32
+    tap_ring [expr {$tub_x1 - 2.0}] [expr {$tub_y1 - 2.0}] [expr {$tub_x2 + 2.0}] [expr {$tub_y2 + 2.0}]
+    for {set x [expr {$tub_x1 - 1.0}]} {$x < $tub_x2 + 1.0} {set x [expr {$x + 2.0}]} {
+        cut via1 $x [expr {$tub_y1 - 1.7}] 0.4 0.32
     }
 
     # Stage input: NMOS sources and p-well ties, out on metal4 to the left
@@ -361,16 +363,16 @@ proc draw_stage {} {
         select cell xc$branch
         if {$branch eq "b"} {sideways}
         lassign [select bbox] x1 y1 x2 y2
-        set half_w [expr {($x2 - $x1) / 400.0}]
-        set half_h [expr {($y2 - $y1) / 400.0}]
-        set x [expr {$branch eq "a" ? 1.0 + $half_w : $tile - 1.0 - $half_w}]
-        set y [expr {$cap_base + $half_h - 0.6}]
-        move to [grid [expr {$x - $half_w}]] [grid [expr {$y - $half_h}]]
+        set half_width [expr {($x2 - $x1) / 400.0}]
+        set half_height [expr {($y2 - $y1) / 400.0}]
+        set x [expr {$branch eq "a" ? 1.0 + $half_width : $tile - 1.0 - $half_width}]
+        set y [expr {$cap_base + $half_height - 0.6}]
+        move to [grid [expr {$x - $half_width}]] [grid [expr {$y - $half_height}]]
         select clear
 
         # The top-plate stubs reach 0.6 um past the metal3 plates
-        rect metal3 [expr {$x - $half_w}] $cap_base [expr {$x + $half_w}] [expr {$y + $half_h - 0.6}]
-        set far [expr {$branch eq "a" ? $x - $half_w : $x + $half_w}]
+        rect metal3 [expr {$x - $half_width}] $cap_base [expr {$x + $half_width}] [expr {$y + $half_height - 0.6}]
+        set far [expr {$branch eq "a" ? $x - $half_width : $x + $half_width}]
         rect metal4 $far [lindex $cap_bar 0] $link [lindex $cap_bar 1]
     }
     select top cell
@@ -382,6 +384,7 @@ proc draw_stage {} {
 # Core: four stages from vdd to vout, with the ports labelled on metal
 proc draw_core {} {
     global tile ck_a ck_b vdd_line vss_strap vdrv_strap stage_wire
+    puts "drawing baolift_core"
     load baolift_core -silent
     for {set k 0} {$k < 4} {incr k} {
         box values [grid [expr {$k * $tile}]] 0 [grid [expr {$k * $tile}]] 0

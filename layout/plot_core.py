@@ -60,6 +60,7 @@ def main():
     for k in range(4):
         plot.shapes(marks).insert(db.DText(f"stage {k + 1}", db.DTrans(k * 134.0 + 55.0, core.dbbox().top + 3.0)))
     plot.shapes(marks).insert(db.DText("vout", db.DTrans(core.dbbox().right + 3.0, 10.0)))
+    plot.shapes(marks).insert(db.DText("vdd", db.DTrans(core.dbbox().left - 14.0, 3.0)))
     for length, scale, y, caption in (
             (50.0, 1.0, core.dbbox().bottom - 8.0, "50 um"),
             (10.0, DETAIL_SCALE, bottom - 8.0, "10 um (detail at 3x)")):
