@@ -1,10 +1,13 @@
 # Baolift make targets
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: startup sizing test signoff check crossings modes
+.PHONY: startup sizing test signoff check crossings modes layout layout-plot extract
 
 # Start-up of the whole circuit at typical
 startup:
@@ -13,6 +16,20 @@ startup:
 # Pump sizes from the charge-conservation analysis
 sizing:
 	$(PYTHON) -m baolift.sizing
+
+# Pump core layout: build/layout/baolift_core.gds and its .mag cells
+layout:
+	$(MAGIC) layout/baolift_core.tcl
+
+# Extracted core for the whole-circuit benches, with its fingers merged
+# (build/layout/baolift_core.sim.spice, generated)
+extract: layout
+	signoff extract signoff/baolift_core.toml baolift_core
+	$(PYTHON) -m baolift.fingers build/extracted/baolift_core.spice build/layout/baolift_core.sim.spice
+
+# Plot of the core layout, doc/baolift_core_layout.png (generated, committed)
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_core.py
 
 # Python tests
 test:
@@ -26,7 +43,7 @@ signoff:
 		tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 	done
 
-check: sizing test signoff
+check: sizing test extract signoff
 
 # Block benches at the crossings of the ranges, outside CI
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_rc_high ss_hot_rc_high ff_hot_rc_low
