@@ -38,13 +38,19 @@ xnb top_b top_a in pw sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.5 as=4.6
 xpa top_a top_b out nw sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=10.4 as=12.2 pd=73 ps=86
 xpb top_b top_a out nw sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=10.4 as=12.2 pd=73 ps=86
 
-* Well-bias switches: the p-well follows the lower, the deep n-well the higher of in and out
-* In start-up the output is below the input, and fixed ties would forward-bias the tub by 1.5 V.
-* Small devices: they carry only the well's junction charge.
+* Well-bias switches: the p-well follows the lowest, the deep n-well the highest of the
+* stage nodes and top plates
+* In start-up the output is below the input, and fixed ties forward-biased the tub by
+* 1.5 V; the top plates also pass their stage nodes in each transfer and refill.
+* Small devices: they carry only the wells' junction charge.
 xwn1 pw out in pw sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xwn2 pw in out pw sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xwn3 pw top_b top_a pw sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xwn4 pw top_a top_b pw sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xwp1 nw in out nw sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xwp2 nw out in nw sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xwp3 nw top_b top_a nw sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xwp4 nw top_a top_b nw sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * Flying caps, top plate (capm) on the stage node
 * four 30 um units: 7.3 pF for the open-loop output at ss with vdrv at 1.355 V
