@@ -45,8 +45,9 @@ cphase phase 0 10f
 .ic v(xdut.slave)={vdd}
 
 .control
-save v(clk) v(strobe) v(phase) v(vdd) i(vsupply)
+save all
 tran 10p 85n
+write clkgate.raw
 
 meas tran supply_v avg v(vdd) from=1n to=4n
 let half = supply_v / 2

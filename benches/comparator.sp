@@ -34,8 +34,9 @@ cdone done 0 10f
 .ic v(up)=0
 
 .control
-save v(strobe) v(done) v(up) v(tap) v(tap_source) v(vdd) i(vsupply) v(xdut.tail) v(xdut.pre_t) v(xdut.pre_r)
+save all
 tran 10p 95n
+write comparator.raw
 
 * Check the preamplifier bias
 let tail_start = v(xdut.tail)[100]

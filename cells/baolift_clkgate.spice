@@ -48,18 +48,26 @@ xm_st_p strobe strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.
 xm_st_n strobe strobe_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 
 * Gate the toggle, go = up and done and strobe and en
+* en sits next to window_n. The stack middle nodes float after some input sequences
+* whatever the order (en falling with strobe low, strobe falling with en low, up falling
+* with done low), and the falling gate kicked them 0.19 V below vss at ff_hot, so each
+* carries 9 fF. go_mid carries 20 fF, because the 3 um PMOS above it inject more
+* channel charge as they turn off.
 xm_g1_p1 resolved_n up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm_g1_p2 resolved_n done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm_g1_n1 resolved_n done g1_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm_g1_n2 g1_mid up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm_g2_p1 window_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm_g2_p2 window_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xm_g2_n1 window_n strobe g2_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xm_g2_n2 g2_mid en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm_g2_n1 window_n en g2_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm_g2_n2 g2_mid strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm_go_p1 go_mid resolved_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
 xm_go_p2 go window_n go_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
 xm_go_n1 go resolved_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.1 ps=2.1
 xm_go_n2 go window_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.1 ps=2.1
+xc_g1_mid g1_mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc_g2_mid g2_mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc_go_mid go_mid vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xm_gon_p go_n go vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm_gon_n go_n go vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
@@ -72,6 +80,10 @@ xm_mk_p master_fb master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 xm_mk_n master_fb master_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xm_mf_n master_fb go master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xm_mf_p master_fb go_n master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* 9 fF: go and go_n switch the two transmission gates a little apart, which kicked
+* master 0.15 V above vdd at ff_hot
+xc_master master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Slave latch, open while go is high
 xm_si_n master_n go slave vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6

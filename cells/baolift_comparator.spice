@@ -29,24 +29,34 @@ xc_pre_t pre_t vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xc_pre_r pre_r vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * StrongARM clock and input pair
-* 0.3 um length: 9 mV sigma, under 1.2 mV after the preamplifier gain
+* 4 um by 0.3 um: with 2 um the StrongARM gave about half of a 2.7 mV input sigma over
+* 30 samples, divided by the preamplifier gain near 8
 xm_clock sa_tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xm_sa_t x_t pre_t sa_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xm_sa_r x_r pre_r sa_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xm_sa_t x_t pre_t sa_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xm_sa_r x_r pre_r sa_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * Regenerative pairs
 * Low-threshold NMOS speed up regeneration, which starts with both outputs near 0.8 V
 * at ss_cold (done 1.1 ns after strobe, against 1.4 ns with the regular device).
-xm_cn_t o_t o_r x_t vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xm_cn_r o_r o_t x_r vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* 2 um NMOS cut their share of the offset.
+xm_cn_t o_t o_r x_t vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xm_cn_r o_r o_t x_r vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xm_cp_t o_t o_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm_cp_r o_r o_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * Precharge while strobe is low
-xm_pre_ot o_t strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xm_pre_or o_r strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* 1 um on o_t and o_r: the winning side must hold vdd while the other side rises, which
+* kicked it 0.1 V above vdd at ff_hot with 0.5 um
+xm_pre_ot o_t strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm_pre_or o_r strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm_pre_xt x_t strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xm_pre_xr x_r strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+* Damp the pair drains
+* 9 fF each: the channel charge of the pair, drawn in as the clock device pulls sa_tail
+* down, lifted x_t and x_r 0.16 V above vdd at ff_hot.
+xc_x_t x_t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc_x_r x_r vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Sense both sides with equal loads
 * Identical inverters keep the latch state off the StrongARM nodes, where a few percent
@@ -66,17 +76,31 @@ xm_dn_p2 down up dn_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xm_dn_n1 down set vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xm_dn_n2 down up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
+* Damp the NOR stack nodes
+* 9 fF each: a repeated decision leaves the middle node floating at vdd, and the rising
+* set or reset kicked it 0.11 V above vdd at ff_hot. Either stack order floats it in
+* one sequence, so the node is loaded instead.
+xc_up_mid up_mid vdd sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc_dn_mid dn_mid vdd sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * Flag a settled decision
 * The AOI22 pairs each side's set with the latch output it ends in, so done rises only
 * after up has settled and the clock gate never sees the previous up with done high.
+* The late inputs, up and down, sit next to resolved_n. At the bottom of the stacks a
+* falling down or up kicked the floating middle node 0.18 V below vss, where it stayed
+* while resolved_n was high (2.16 V drain to source at ff_hot).
 xm_res_p1 res_top set vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm_res_p2 res_top up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm_res_p3 resolved_n reset res_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm_res_p4 resolved_n down res_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xm_res_n1 resolved_n set res_n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xm_res_n2 res_n1 up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xm_res_n3 resolved_n reset res_n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xm_res_n4 res_n3 down vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm_res_n1 resolved_n up res_n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm_res_n2 res_n1 set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm_res_n3 resolved_n down res_n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm_res_n4 res_n3 reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* 9 fF: set and reset rising together in a close decision lifted resolved_n 0.07 V
+* above vdd through the PMOS gates
+xc_resolved resolved_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Buffer done
 xm_done_p done resolved_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
