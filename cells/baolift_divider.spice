@@ -26,10 +26,11 @@ xpp4 bit4 bit4_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 xnp4 bit4 bit4_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Drop 733.3 kOhm from vout to tap 0
-* w 0.69: narrowest width without the current-crowding term. Lengths include both heads and the substrate voltage coefficient at 5.0 V.
+* w 2: 0.12% mismatch sigma, against 0.37% at w 0.69, which put 0.58% on the tap ratio.
+* Lengths include both heads and the substrate voltage coefficient at 5.0 V.
 * One long instance stands for the serpentine, because every res_xhigh_po instance
 * costs a whole-circuit transient about 1 s of CPU a microsecond.
-xrt vout t0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=232.690
+xrt vout t0 vss sky130_fd_pr__res_xhigh_po w=2 l=713.410
 
 * Step the taps by 0.625% of vout a code
 * w 2.85: 1.2 to 1.9 kOhm segments stay over 1.6 um long
@@ -66,76 +67,153 @@ xrs29 t29 t30 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1.715
 xrs30 t30 t31 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1.695
 
 * Hold tap 31 at 219.4 kOhm above vss
-xrb t31 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=69.576
+* w 2: 0.22% mismatch sigma
+xrb t31 vss vss sky130_fd_pr__res_xhigh_po w=2 l=213.281
 
 * Split each tap capacitor between vout and vss in the ratio of its tap
 * Capacitors across the 1.2 to 1.9 kOhm segments would need over 100 pF each for the same tap capacitance.
 * Put the top plate (c0) on the tap and the bottom plate on vout or vss.
-* 800 fF a tap (1400 fF at the end taps, which have one neighbour): the tap dips under 1 mV when the selected path takes its charge
-xcp0 t0 vout sky130_fd_pr__cap_mim_m3_1 w=13.66 l=13.66
-xcm0 t0 vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
-xcp1 t1 vout sky130_fd_pr__cap_mim_m3_1 w=10.29 l=10.29
-xcm1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=17.07 l=17.07
-xcp2 t2 vout sky130_fd_pr__cap_mim_m3_1 w=10.26 l=10.26
-xcm2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=17.09 l=17.09
-xcp3 t3 vout sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22
-xcm3 t3 vss sky130_fd_pr__cap_mim_m3_1 w=17.11 l=17.11
-xcp4 t4 vout sky130_fd_pr__cap_mim_m3_1 w=10.19 l=10.19
-xcm4 t4 vss sky130_fd_pr__cap_mim_m3_1 w=17.14 l=17.14
-xcp5 t5 vout sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15
-xcm5 t5 vss sky130_fd_pr__cap_mim_m3_1 w=17.16 l=17.16
-xcp6 t6 vout sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
-xcm6 t6 vss sky130_fd_pr__cap_mim_m3_1 w=17.18 l=17.18
-xcp7 t7 vout sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
-xcm7 t7 vss sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
-xcp8 t8 vout sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcm8 t8 vss sky130_fd_pr__cap_mim_m3_1 w=17.21 l=17.21
-xcp9 t9 vout sky130_fd_pr__cap_mim_m3_1 w=10.02 l=10.02
-xcm9 t9 vss sky130_fd_pr__cap_mim_m3_1 w=17.23 l=17.23
-xcp10 t10 vout sky130_fd_pr__cap_mim_m3_1 w=9.99 l=9.99
-xcm10 t10 vss sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-xcp11 t11 vout sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
-xcm11 t11 vss sky130_fd_pr__cap_mim_m3_1 w=17.27 l=17.27
-xcp12 t12 vout sky130_fd_pr__cap_mim_m3_1 w=9.92 l=9.92
-xcm12 t12 vss sky130_fd_pr__cap_mim_m3_1 w=17.29 l=17.29
-xcp13 t13 vout sky130_fd_pr__cap_mim_m3_1 w=9.89 l=9.89
-xcm13 t13 vss sky130_fd_pr__cap_mim_m3_1 w=17.31 l=17.31
-xcp14 t14 vout sky130_fd_pr__cap_mim_m3_1 w=9.86 l=9.86
-xcm14 t14 vss sky130_fd_pr__cap_mim_m3_1 w=17.33 l=17.33
-xcp15 t15 vout sky130_fd_pr__cap_mim_m3_1 w=9.83 l=9.83
-xcm15 t15 vss sky130_fd_pr__cap_mim_m3_1 w=17.34 l=17.34
-xcp16 t16 vout sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-xcm16 t16 vss sky130_fd_pr__cap_mim_m3_1 w=17.36 l=17.36
-xcp17 t17 vout sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
-xcm17 t17 vss sky130_fd_pr__cap_mim_m3_1 w=17.38 l=17.38
-xcp18 t18 vout sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
-xcm18 t18 vss sky130_fd_pr__cap_mim_m3_1 w=17.39 l=17.39
-xcp19 t19 vout sky130_fd_pr__cap_mim_m3_1 w=9.71 l=9.71
-xcm19 t19 vss sky130_fd_pr__cap_mim_m3_1 w=17.41 l=17.41
-xcp20 t20 vout sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
-xcm20 t20 vss sky130_fd_pr__cap_mim_m3_1 w=17.43 l=17.43
-xcp21 t21 vout sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-xcm21 t21 vss sky130_fd_pr__cap_mim_m3_1 w=17.44 l=17.44
-xcp22 t22 vout sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
-xcm22 t22 vss sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
-xcp23 t23 vout sky130_fd_pr__cap_mim_m3_1 w=9.59 l=9.59
-xcm23 t23 vss sky130_fd_pr__cap_mim_m3_1 w=17.48 l=17.48
-xcp24 t24 vout sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56
-xcm24 t24 vss sky130_fd_pr__cap_mim_m3_1 w=17.49 l=17.49
-xcp25 t25 vout sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xcm25 t25 vss sky130_fd_pr__cap_mim_m3_1 w=17.51 l=17.51
-xcp26 t26 vout sky130_fd_pr__cap_mim_m3_1 w=9.51 l=9.51
-xcm26 t26 vss sky130_fd_pr__cap_mim_m3_1 w=17.52 l=17.52
-xcp27 t27 vout sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
-xcm27 t27 vss sky130_fd_pr__cap_mim_m3_1 w=17.54 l=17.54
-xcp28 t28 vout sky130_fd_pr__cap_mim_m3_1 w=9.45 l=9.45
-xcm28 t28 vss sky130_fd_pr__cap_mim_m3_1 w=17.55 l=17.55
-xcp29 t29 vout sky130_fd_pr__cap_mim_m3_1 w=9.42 l=9.42
-xcm29 t29 vss sky130_fd_pr__cap_mim_m3_1 w=17.57 l=17.57
-xcp30 t30 vout sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
-xcm30 t30 vss sky130_fd_pr__cap_mim_m3_1 w=17.58 l=17.58
-xcp31 t31 vout sky130_fd_pr__cap_mim_m3_1 w=12.39 l=12.39
-xcm31 t31 vss sky130_fd_pr__cap_mim_m3_1 w=23.32 l=23.32
+* 800 fF a tap with its parasitics (1400 fF at the end taps, which have one neighbour): the tap dips under 1 mV when the selected path takes its charge
+* Every rectangle has 1/w + 1/l = 0.25 per um, so the kit's edge term, (w + dw)(l + dw),
+* grows both sides of a tap alike and the ratio holds within 0.02% from cap low to cap
+* high. Sized by area alone, the vout side had come out 1 to 2% high.
+* The vss side leaves room for each tap's other loads at tt: 2 fF of wiring, 1.95 fF of
+* switch junction, and the poly-to-substrate capacitance of the resistors (74 fF at tap 0
+* and 22 fF at tap 31 from the long resistors).
+xcp0_0 t0 vout sky130_fd_pr__cap_mim_m3_1 w=5.21 l=17.28
+xcp0_1 t0 vout sky130_fd_pr__cap_mim_m3_1 w=5.21 l=17.28
+xcm0_0 t0 vss sky130_fd_pr__cap_mim_m3_1 w=5.17 l=17.685
+xcm0_1 t0 vss sky130_fd_pr__cap_mim_m3_1 w=5.17 l=17.685
+xcm0_2 t0 vss sky130_fd_pr__cap_mim_m3_1 w=5.17 l=17.685
+xcm0_3 t0 vss sky130_fd_pr__cap_mim_m3_1 w=5.17 l=17.685
+xcm0_4 t0 vss sky130_fd_pr__cap_mim_m3_1 w=5.17 l=17.685
+xcp1 t1 vout sky130_fd_pr__cap_mim_m3_1 w=4.97 l=20.55
+xcm1_0 t1 vss sky130_fd_pr__cap_mim_m3_1 w=5.125 l=18.265
+xcm1_1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=5.125 l=18.265
+xcm1_2 t1 vss sky130_fd_pr__cap_mim_m3_1 w=5.125 l=18.265
+xcp2 t2 vout sky130_fd_pr__cap_mim_m3_1 w=4.98 l=20.375
+xcm2_0 t2 vss sky130_fd_pr__cap_mim_m3_1 w=5.12 l=18.335
+xcm2_1 t2 vss sky130_fd_pr__cap_mim_m3_1 w=5.12 l=18.335
+xcm2_2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=5.12 l=18.335
+xcp3 t3 vout sky130_fd_pr__cap_mim_m3_1 w=4.99 l=20.195
+xcm3_0 t3 vss sky130_fd_pr__cap_mim_m3_1 w=5.11 l=18.415
+xcm3_1 t3 vss sky130_fd_pr__cap_mim_m3_1 w=5.11 l=18.415
+xcm3_2 t3 vss sky130_fd_pr__cap_mim_m3_1 w=5.11 l=18.415
+xcp4 t4 vout sky130_fd_pr__cap_mim_m3_1 w=5 l=20.01
+xcm4_0 t4 vss sky130_fd_pr__cap_mim_m3_1 w=5.105 l=18.47
+xcm4_1 t4 vss sky130_fd_pr__cap_mim_m3_1 w=5.105 l=18.47
+xcm4_2 t4 vss sky130_fd_pr__cap_mim_m3_1 w=5.105 l=18.47
+xcp5 t5 vout sky130_fd_pr__cap_mim_m3_1 w=5.01 l=19.82
+xcm5_0 t5 vss sky130_fd_pr__cap_mim_m3_1 w=5.095 l=18.535
+xcm5_1 t5 vss sky130_fd_pr__cap_mim_m3_1 w=5.095 l=18.535
+xcm5_2 t5 vss sky130_fd_pr__cap_mim_m3_1 w=5.095 l=18.535
+xcp6 t6 vout sky130_fd_pr__cap_mim_m3_1 w=5.02 l=19.655
+xcm6_0 t6 vss sky130_fd_pr__cap_mim_m3_1 w=5.095 l=18.585
+xcm6_1 t6 vss sky130_fd_pr__cap_mim_m3_1 w=5.095 l=18.585
+xcm6_2 t6 vss sky130_fd_pr__cap_mim_m3_1 w=5.095 l=18.585
+xcp7 t7 vout sky130_fd_pr__cap_mim_m3_1 w=5.03 l=19.495
+xcm7_0 t7 vss sky130_fd_pr__cap_mim_m3_1 w=5.09 l=18.655
+xcm7_1 t7 vss sky130_fd_pr__cap_mim_m3_1 w=5.09 l=18.655
+xcm7_2 t7 vss sky130_fd_pr__cap_mim_m3_1 w=5.09 l=18.655
+xcp8 t8 vout sky130_fd_pr__cap_mim_m3_1 w=5.045 l=19.295
+xcm8_0 t8 vss sky130_fd_pr__cap_mim_m3_1 w=5.08 l=18.72
+xcm8_1 t8 vss sky130_fd_pr__cap_mim_m3_1 w=5.08 l=18.72
+xcm8_2 t8 vss sky130_fd_pr__cap_mim_m3_1 w=5.08 l=18.72
+xcp9 t9 vout sky130_fd_pr__cap_mim_m3_1 w=5.065 l=19.125
+xcm9_0 t9 vss sky130_fd_pr__cap_mim_m3_1 w=5.085 l=18.775
+xcm9_1 t9 vss sky130_fd_pr__cap_mim_m3_1 w=5.085 l=18.775
+xcm9_2 t9 vss sky130_fd_pr__cap_mim_m3_1 w=5.085 l=18.775
+xcp10 t10 vout sky130_fd_pr__cap_mim_m3_1 w=5.07 l=18.97
+xcm10_0 t10 vss sky130_fd_pr__cap_mim_m3_1 w=5.085 l=18.805
+xcm10_1 t10 vss sky130_fd_pr__cap_mim_m3_1 w=5.085 l=18.805
+xcm10_2 t10 vss sky130_fd_pr__cap_mim_m3_1 w=5.085 l=18.805
+xcp11 t11 vout sky130_fd_pr__cap_mim_m3_1 w=5.085 l=18.785
+xcm11_0 t11 vss sky130_fd_pr__cap_mim_m3_1 w=5.075 l=18.875
+xcm11_1 t11 vss sky130_fd_pr__cap_mim_m3_1 w=5.075 l=18.875
+xcm11_2 t11 vss sky130_fd_pr__cap_mim_m3_1 w=5.075 l=18.875
+xcp12 t12 vout sky130_fd_pr__cap_mim_m3_1 w=5.1 l=18.62
+xcm12_0 t12 vss sky130_fd_pr__cap_mim_m3_1 w=5.07 l=18.945
+xcm12_1 t12 vss sky130_fd_pr__cap_mim_m3_1 w=5.07 l=18.945
+xcm12_2 t12 vss sky130_fd_pr__cap_mim_m3_1 w=5.07 l=18.945
+xcp13 t13 vout sky130_fd_pr__cap_mim_m3_1 w=5.105 l=18.47
+xcm13_0 t13 vss sky130_fd_pr__cap_mim_m3_1 w=5.065 l=18.99
+xcm13_1 t13 vss sky130_fd_pr__cap_mim_m3_1 w=5.065 l=18.99
+xcm13_2 t13 vss sky130_fd_pr__cap_mim_m3_1 w=5.065 l=18.99
+xcp14 t14 vout sky130_fd_pr__cap_mim_m3_1 w=5.125 l=18.295
+xcm14_0 t14 vss sky130_fd_pr__cap_mim_m3_1 w=5.07 l=19.025
+xcm14_1 t14 vss sky130_fd_pr__cap_mim_m3_1 w=5.07 l=19.025
+xcm14_2 t14 vss sky130_fd_pr__cap_mim_m3_1 w=5.07 l=19.025
+xcp15 t15 vout sky130_fd_pr__cap_mim_m3_1 w=5.125 l=18.165
+xcm15_0 t15 vss sky130_fd_pr__cap_mim_m3_1 w=5.055 l=19.105
+xcm15_1 t15 vss sky130_fd_pr__cap_mim_m3_1 w=5.055 l=19.105
+xcm15_2 t15 vss sky130_fd_pr__cap_mim_m3_1 w=5.055 l=19.105
+xcp16 t16 vout sky130_fd_pr__cap_mim_m3_1 w=5.15 l=17.98
+xcm16_0 t16 vss sky130_fd_pr__cap_mim_m3_1 w=5.055 l=19.16
+xcm16_1 t16 vss sky130_fd_pr__cap_mim_m3_1 w=5.055 l=19.16
+xcm16_2 t16 vss sky130_fd_pr__cap_mim_m3_1 w=5.055 l=19.16
+xcp17 t17 vout sky130_fd_pr__cap_mim_m3_1 w=5.16 l=17.83
+xcm17_0 t17 vss sky130_fd_pr__cap_mim_m3_1 w=5.055 l=19.195
+xcm17_1 t17 vss sky130_fd_pr__cap_mim_m3_1 w=5.055 l=19.195
+xcm17_2 t17 vss sky130_fd_pr__cap_mim_m3_1 w=5.055 l=19.195
+xcp18 t18 vout sky130_fd_pr__cap_mim_m3_1 w=5.17 l=17.675
+xcm18_0 t18 vss sky130_fd_pr__cap_mim_m3_1 w=5.05 l=19.24
+xcm18_1 t18 vss sky130_fd_pr__cap_mim_m3_1 w=5.05 l=19.24
+xcm18_2 t18 vss sky130_fd_pr__cap_mim_m3_1 w=5.05 l=19.24
+xcp19 t19 vout sky130_fd_pr__cap_mim_m3_1 w=5.185 l=17.515
+xcm19_0 t19 vss sky130_fd_pr__cap_mim_m3_1 w=5.045 l=19.295
+xcm19_1 t19 vss sky130_fd_pr__cap_mim_m3_1 w=5.045 l=19.295
+xcm19_2 t19 vss sky130_fd_pr__cap_mim_m3_1 w=5.045 l=19.295
+xcp20 t20 vout sky130_fd_pr__cap_mim_m3_1 w=5.2 l=17.365
+xcm20_0 t20 vss sky130_fd_pr__cap_mim_m3_1 w=5.045 l=19.34
+xcm20_1 t20 vss sky130_fd_pr__cap_mim_m3_1 w=5.045 l=19.34
+xcm20_2 t20 vss sky130_fd_pr__cap_mim_m3_1 w=5.045 l=19.34
+xcp21 t21 vout sky130_fd_pr__cap_mim_m3_1 w=5.215 l=17.21
+xcm21_0 t21 vss sky130_fd_pr__cap_mim_m3_1 w=5.04 l=19.395
+xcm21_1 t21 vss sky130_fd_pr__cap_mim_m3_1 w=5.04 l=19.395
+xcm21_2 t21 vss sky130_fd_pr__cap_mim_m3_1 w=5.04 l=19.395
+xcp22 t22 vout sky130_fd_pr__cap_mim_m3_1 w=5.225 l=17.06
+xcm22_0 t22 vss sky130_fd_pr__cap_mim_m3_1 w=5.035 l=19.435
+xcm22_1 t22 vss sky130_fd_pr__cap_mim_m3_1 w=5.035 l=19.435
+xcm22_2 t22 vss sky130_fd_pr__cap_mim_m3_1 w=5.035 l=19.435
+xcp23 t23 vout sky130_fd_pr__cap_mim_m3_1 w=5.25 l=16.915
+xcm23_0 t23 vss sky130_fd_pr__cap_mim_m3_1 w=5.04 l=19.495
+xcm23_1 t23 vss sky130_fd_pr__cap_mim_m3_1 w=5.04 l=19.495
+xcm23_2 t23 vss sky130_fd_pr__cap_mim_m3_1 w=5.04 l=19.495
+xcp24 t24 vout sky130_fd_pr__cap_mim_m3_1 w=5.25 l=16.77
+xcm24_0 t24 vss sky130_fd_pr__cap_mim_m3_1 w=5.02 l=19.555
+xcm24_1 t24 vss sky130_fd_pr__cap_mim_m3_1 w=5.02 l=19.555
+xcm24_2 t24 vss sky130_fd_pr__cap_mim_m3_1 w=5.02 l=19.555
+xcp25 t25 vout sky130_fd_pr__cap_mim_m3_1 w=5.26 l=16.635
+xcm25_0 t25 vss sky130_fd_pr__cap_mim_m3_1 w=5.015 l=19.605
+xcm25_1 t25 vss sky130_fd_pr__cap_mim_m3_1 w=5.015 l=19.605
+xcm25_2 t25 vss sky130_fd_pr__cap_mim_m3_1 w=5.015 l=19.605
+xcp26 t26 vout sky130_fd_pr__cap_mim_m3_1 w=5.285 l=16.48
+xcm26_0 t26 vss sky130_fd_pr__cap_mim_m3_1 w=5.02 l=19.645
+xcm26_1 t26 vss sky130_fd_pr__cap_mim_m3_1 w=5.02 l=19.645
+xcm26_2 t26 vss sky130_fd_pr__cap_mim_m3_1 w=5.02 l=19.645
+xcp27 t27 vout sky130_fd_pr__cap_mim_m3_1 w=5.295 l=16.35
+xcm27_0 t27 vss sky130_fd_pr__cap_mim_m3_1 w=5.015 l=19.695
+xcm27_1 t27 vss sky130_fd_pr__cap_mim_m3_1 w=5.015 l=19.695
+xcm27_2 t27 vss sky130_fd_pr__cap_mim_m3_1 w=5.015 l=19.695
+xcp28 t28 vout sky130_fd_pr__cap_mim_m3_1 w=5.31 l=16.21
+xcm28_0 t28 vss sky130_fd_pr__cap_mim_m3_1 w=5.015 l=19.73
+xcm28_1 t28 vss sky130_fd_pr__cap_mim_m3_1 w=5.015 l=19.73
+xcm28_2 t28 vss sky130_fd_pr__cap_mim_m3_1 w=5.015 l=19.73
+xcp29 t29 vout sky130_fd_pr__cap_mim_m3_1 w=5.33 l=16.065
+xcm29_0 t29 vss sky130_fd_pr__cap_mim_m3_1 w=5.015 l=19.775
+xcm29_1 t29 vss sky130_fd_pr__cap_mim_m3_1 w=5.015 l=19.775
+xcm29_2 t29 vss sky130_fd_pr__cap_mim_m3_1 w=5.015 l=19.775
+xcp30 t30 vout sky130_fd_pr__cap_mim_m3_1 w=5.345 l=15.93
+xcm30_0 t30 vss sky130_fd_pr__cap_mim_m3_1 w=5.01 l=19.83
+xcm30_1 t30 vss sky130_fd_pr__cap_mim_m3_1 w=5.01 l=19.83
+xcm30_2 t30 vss sky130_fd_pr__cap_mim_m3_1 w=5.01 l=19.83
+xcp31_0 t31 vout sky130_fd_pr__cap_mim_m3_1 w=5.85 l=12.65
+xcp31_1 t31 vout sky130_fd_pr__cap_mim_m3_1 w=5.85 l=12.65
+xcm31_0 t31 vss sky130_fd_pr__cap_mim_m3_1 w=4.955 l=20.72
+xcm31_1 t31 vss sky130_fd_pr__cap_mim_m3_1 w=4.955 l=20.72
+xcm31_2 t31 vss sky130_fd_pr__cap_mim_m3_1 w=4.955 l=20.72
+xcm31_3 t31 vss sky130_fd_pr__cap_mim_m3_1 w=4.955 l=20.72
+xcm31_4 t31 vss sky130_fd_pr__cap_mim_m3_1 w=4.955 l=20.72
 
 * Tap wiring, estimates until drawn
 cwt0 t0 vss 2f
@@ -241,7 +319,8 @@ xns2_3_1 sel2_3_m0 bit4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 a
 * Select the tap in two levels, eight ways then four
 * Put every n-well at vdd, above any tap.
 * A binary tree of five series switches settles in 1.3 ns at ss_cold even with stiff taps, so the tree has two levels.
-* w 4 and 5: 10 mV to 1 mV in 0.86 ns at ss_cold into 30 fF at the lowest tap
+* w 4 and 5: 10 mV to 1 mV within 0.7 ns at every corner into the comparator and 10 fF of
+* wiring, with the tree nodes' own capacitors to vout
 xm1_0 s1_0 sel1_0 t0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1_1 s1_0 sel1_1 t1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1_2 s1_0 sel1_2 t2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -285,4 +364,17 @@ cw_s1_1 s1_1 vss 3f
 cw_s1_2 s1_2 vss 3f
 cw_s1_3 s1_3 vss 3f
 cw_tap tap vss 3f
+
+* Give the tree nodes their own share of vout
+* Without these the selected path (s1 node, tree output, comparator input and 10 fF of
+* wiring) pulls the selected tap low after each vout step, and the whole string after
+* it. Each node carries a capacitor to vout in the mean ratio of the taps it serves,
+* and xctap is trimmed so that the string tracks at tt. These loads are MOS junctions,
+* gates and wiring, which do not follow the MIM corner, so the tracking still moves
+* by about 0.3% either way at cap low and cap high.
+xcs1_0 s1_0 vout sky130_fd_pr__cap_mim_m3_1 w=2 l=2.3
+xcs1_1 s1_1 vout sky130_fd_pr__cap_mim_m3_1 w=2 l=2.12
+xcs1_2 s1_2 vout sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcs1_3 s1_3 vout sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xctap tap vout sky130_fd_pr__cap_mim_m3_1 w=3.94 l=3.94
 .ends baolift_divider
