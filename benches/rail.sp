@@ -7,35 +7,39 @@ rsup vdd_in vdd_r 0.5
 lsup vdd_r vdd 1n
 vref_src vref_in 0 1.2
 rref vref_in vref 10k
-ven_src en_in 0 {vdd}
-ren en_in en 200
+
+* Regulator as after its ramp: reference at vref and run asserted
+* The clock watch and soft start need a running clock, so they stay out of this dc and ac run.
+vrun_src run_in 0 {vdd}
+rrun run_in run 200
+vrun_n_src run_n_in 0 0
+rrun_n run_n_in run_n 200
 
 * Loop broken at the feedback node: L closes it at DC, C injects the test signal
+* 1 MH stays far above the 9 kOhm at the tap down to the lowest frequency of the sweep
 vac inj 0 dc 0 ac 1
 
-* No load: the divider alone
-xlight vref en vdrv0 vdd 0 tap0 sense0 baolift_rail_open
-lbreak0 tap0 sense0 1k
+* No load: the divider and the minimum load alone
+xlight vref run run_n vdrv0 tap0 sense0 pbias0 nbias0 vdd 0 baolift_rail_regulator
+lbreak0 tap0 sense0 1meg
 cinj0 sense0 inj 1
 
 * Heaviest load: 4 mA
-xheavy vref en vdrv4 vdd 0 tap4 sense4 baolift_rail_open
-lbreak4 tap4 sense4 1k
+xheavy vref run run_n vdrv4 tap4 sense4 pbias4 nbias4 vdd 0 baolift_rail_regulator
+lbreak4 tap4 sense4 1meg
 cinj4 sense4 inj 1
-rload4 vdrv4 0 362
+rload4 vdrv4 0 339
 
-* Closed-loop copy, which also brings in the open regulator
-xclosed vref en vdrv_closed vdd 0 baolift_rail
+* Whole rail, which brings in the regulator; with its clock stopped it stays off
+xwhole vref run vdrv_whole run_n vdd 0 baolift_rail
 
 .control
 op
-echo "operating point, no load: vdrv $&v(vdrv0) gate $&v(xlight.gate) drive $&v(xlight.drive) ref $&v(xlight.ref_ss) tap $&v(tap0)"
-echo "operating point, 4 mA: vdrv $&v(vdrv4) gate $&v(xheavy.gate) drive $&v(xheavy.drive) ref $&v(xheavy.ref_ss) tap $&v(tap4)"
-echo "closed loop vdrv $&v(vdrv_closed), supply current $&i(vsup)"
-echo "vdrv_v = $&v(vdrv0)"
-echo "vdrv_v = $&v(vdrv4)"
+echo "operating point, no load: vdrv $&v(vdrv0) gate $&v(xlight.gate) drive $&v(xlight.drive) tap $&v(tap0)"
+echo "operating point, 4 mA: vdrv $&v(vdrv4) gate $&v(xheavy.gate) drive $&v(xheavy.drive) tap $&v(tap4)"
+echo "supply current $&i(vsup)"
 
-ac dec 40 1 1g
+ac dec 40 10 1g
 let loop0 = -v(tap0)/v(sense0)
 let loop4 = -v(tap4)/v(sense4)
 let mag0 = vdb(loop0)
@@ -44,7 +48,7 @@ let phase0 = cph(loop0)*180/pi
 let phase4 = cph(loop4)*180/pi
 let dc0 = mag0[0]
 let dc4 = mag4[0]
-echo "dc loop gain $&dc0 dB at no load, $&dc4 dB at 4 mA"
+echo "loop gain at 10 Hz $&dc0 dB with no load, $&dc4 dB at 4 mA"
 
 * Find each crossover; a negative value marks one that was not found
 let crossover0 = -1
@@ -60,7 +64,7 @@ if crossover0 > 0
   echo "phase_margin_deg = $&margin0"
   echo "ugf_mhz = $&ugf0"
 else
-  echo "no crossover found at no load"
+  echo "no crossover found with no load"
 end
 if crossover4 > 0
   meas ac crossing_phase4 find phase4 at=crossover4

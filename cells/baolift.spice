@@ -9,7 +9,7 @@ xdiv vout trim4 trim3 trim2 trim1 trim0 tap vdd vss baolift_divider
 
 * Pump
 xgen phase ck_a ck_b vdd vss baolift_clkgen
-xrail vref en vdrv vdd vss baolift_rail
+xrail vref en vdrv clk vdd vss baolift_rail
 xcore ck_a ck_b vdrv vout vdd vss baolift_core
 
 * Routing between blocks, an estimate until drawn
