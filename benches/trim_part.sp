@@ -16,6 +16,11 @@ Baolift trim reading at one code
 + v(xdut.xcore.xs4.top_a)={vreg} v(xdut.xcore.xs4.top_b)={vdd+3*gain}
 + v(xdut.xgate.slave)=0
 
+* Driver rail regulating, with the clock watch cleared and the soft start done
+.ic v(xdut.vdrv)=1.355 v(xdut.xrail.ref)=1.2 v(xdut.xrail.xsequencer.copy)=1.2
++ v(xdut.xrail.xsequencer.sample)=1.2
++ v(xdut.xrail.xsequencer.timer_a)=0 v(xdut.xrail.xsequencer.timer_b)=0
+
 * Supply through the package
 vsup vsup 0 {vdd}
 rsup vsup vsup_r 0.5

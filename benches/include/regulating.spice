@@ -9,3 +9,8 @@
 + v(xdut.xcore.xs3.top_a)={vdd+3*gain} v(xdut.xcore.xs3.top_b)={vdd+2*gain}
 + v(xdut.xcore.xs4.top_a)={vreg} v(xdut.xcore.xs4.top_b)={vdd+3*gain}
 + v(xdut.xgate.slave)=0
+
+* Driver rail regulating, with the clock watch cleared and the soft start done
+.ic v(xdut.vdrv)=1.355 v(xdut.xrail.ref)=1.2 v(xdut.xrail.xsequencer.copy)=1.2
++ v(xdut.xrail.xsequencer.sample)=1.2
++ v(xdut.xrail.xsequencer.timer_a)=0 v(xdut.xrail.xsequencer.timer_b)=0

@@ -32,6 +32,9 @@ vsink vout sink 0
 bsink sink 0 i=v(step)*min(1, max(v(sink), 0)/0.3)
 
 .ic v(vout)=0 v(xdut.xgate.slave)=0
+
+* The clock has run before en rises, so the clock watch starts cleared
+.ic v(xdut.xrail.xsequencer.timer_a)=0 v(xdut.xrail.xsequencer.timer_b)=0
 .tran 0.1n 3.52u 0 0.5n
 .control
 run
