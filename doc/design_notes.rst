@@ -101,3 +101,164 @@ L 0.15 um in the clock generator), and each preamplifier output carries 54 fF. A
 200 ns run of the whole circuit near regulation then gave 2.16 V at ff_hot and
 2.05 V at tt, on the middle nodes of the logic stacks. The strobe stays 4.0 ns at
 tt and the dead time is 0.32 to 0.55 ns over the corners.
+
+Second build
+============
+
+These failures were met while the core and the loop were mended, the core drawn
+and extracted, and the benches rebuilt. Unless another run is named, a figure
+comes from ``signoff sim signoff/baolift.toml BENCH --corner CORNER --samples 0``
+(with ``--schematic`` before the drawn core matched the schematic again), or from
+the block benches run the same way.
+
+A sign-off run that outlasted CI
+--------------------------------
+
+An earlier attempt at this build lengthened the untrimmed bench to 3.92 us and
+put a second, regulating macro into the start-up deck as its reference. Each
+microsecond of whole-circuit transient costs 84 to 110 s of CPU at tt (the
+untrimmed run took 279 s for 3.32 us, the ripple run 113 s for 1.02 us), and the
+untrimmed bench alone runs 14 times (four corners and ten samples), so that CI
+ran past its two hours and did not land. The benches are now budgeted in
+microseconds of whole-circuit transient (see the README), the mismatch runs that
+serve the model are block benches, and the extracted core has its fingers merged
+(below).
+
+Charge returned through the transfer switch
+-------------------------------------------
+
+With non-overlapping phases the falling plate dropped while the other top plate,
+the gate of its transfer PMOS, was still low, so each pumped phase first drew
+about 2 pC back from the output. The phase splitter now gives complementary
+phases whose rising plate leads the falling one by 16 to 61 ps (clkgen bench, four
+corners): the rising top plate turns the other branch's transfer switch off
+before its plate falls. The ripple bench at tt now reads 0.03 pC returned in the
+5 ns after a pumped phase, 45.9 mV of ripple and 38.6% efficiency.
+
+Tubs forward-biased in start-up
+-------------------------------
+
+With each p-well tied to its stage input and each deep n-well to its output, every
+tub is forward-biased while the output is below the input, and in start-up at tt
+stage 4's p-well stood 1.53 V above its deep n-well (0.25 us after en). Well-bias
+switches on the stage nodes (two NMOS and two PMOS a stage) brought the tubs to
+0.044 V, but a transfer PMOS drain still rose 0.73 V above its n-well while its
+top plate passed the stage output. With four more switches on the top plates, the
+p-well follows the lowest and the deep n-well the highest of the stage nodes and
+top plates, and the worst junction in start-up at tt fell to 0.45 V (both runs
+with the first rail, on branches that were then merged).
+
+Bottom-plate edge too fast to bound
+-----------------------------------
+
+The row plate_edge asks for 0.3 to 0.8 ns in the running pump. A plate whose top
+plate floats drives only the series of its MIM and the top-plate parasitic, so
+that part of the edge is fast whatever the driver. Three attempts, each on the
+clkgen bench at the four corners:
+
+1. A 50 um last NMOS on a vdd-fed pre-driver (first build): the falling plate took
+   0.047 ns at tt.
+2. A 30 um NMOS (a quarter of the 120 um PMOS) with its pre-driver on vdrv: 0.063
+   to 0.53 ns over both edges and the four corners.
+3. A 10 um NMOS: the falling plate took 0.97 to 2.13 ns, and the rising plate,
+   which then moves while its top plate floats, took 0.039 to 0.053 ns.
+
+The second is kept. A current-limited edge slow enough for the floating part would
+take several ns once the refill switch loads the plate, which the 5.5 ns transfer
+window cannot afford.
+
+Extracted fingers slow every bench
+----------------------------------
+
+Magic extracts each finger as its own transistor, 576 in the core where the
+schematic has 80, and on its own the extracted core cost 43 to 63 s a simulated
+microsecond with Gear. ``python3 -m baolift.fingers`` merges fingers that share
+their nets, model and length into one device with nf set and the widths and
+junctions summed, and signoff simulates that netlist (``extracted`` in
+signoff/baolift.toml) after matching it against the schematic.
+
+Stack nodes kicked past the rails
+---------------------------------
+
+The stress row held 2.19 V at ff_hot, set by a middle node of the comparator's
+AOI stack: with down at the bottom of the stack, its fall kicked the node 0.18 V
+below vss, where it floated. up and down now sit next to resolved_n. In the NOR
+latch and the clock gate's NAND stacks either order leaves a node floating after
+some input sequence (moving en next to the output only moved the clock gate's
+2.17 V to another sequence), so each such node carries 9 fF of MIM, and go_mid
+20 fF. The StrongARM pair's channel charge lifted its drain nodes 0.16 V above vdd
+at ff_hot (9 fF each), and 1 um precharge devices keep the o nodes within the
+rails. The comparator and clock gate benches now read 2.063 and 2.067 V at ff_hot.
+The rail's phase logic had the same fault (a NOR stack node 0.45 V above vdd, 2.25 V
+of stress at tt), fixed with 22 to 36 fF on each node.
+
+Comparator offset and divider mismatch near their limits
+--------------------------------------------------------
+
+With a 2 um StrongARM pair the offset sigma over 30 samples was 2.7 mV against
+3 mV; a 4 um pair and 2 um regenerative NMOS give 1.72 mV. The divider's top and
+bottom resistors at 0.69 um wide gave a ratio sigma of 0.58%, which would miss
+the 1% row over 30 samples; at 2 um it is 0.19%.
+
+Divider speed-up capacitors off their ratio
+-------------------------------------------
+
+Sized by area alone, each tap's capacitors to vout read 1 to 2% high against the
+resistive ratio, because of the MIM edge term. They are now rectangles with the same
+1/w + 1/l, so the edge term scales both sides of a tap alike, with small capacitors
+to vout on the tree nodes for the tree, comparator and wiring loads. That holds
+tracking within 0.05% at tt. The remaining 1.5% of the tap capacitance is MOS
+junction, gate and wiring capacitance that does not follow the MIM corner, so the
+cap corners move tracking by 0.2 to 0.35% (row divider_tracking, open).
+
+Comparator kick at the real tap
+-------------------------------
+
+With the real divider and tree behind the tap, each precharge kicks the tree
+output by 3 to 5 mV and the strobe edge by about 2 mV, decaying in about 1.5 ns.
+The comparator bench, whose tap sits behind 2 pF, reads only 0.012 to 0.015 mV, so
+row comparator_kickback understates it. The divider bench steps vout 3 ns after a
+precharge so that its settling is measured clear of the kick.
+
+Rail amplifier dead at the bottom of the ramp
+---------------------------------------------
+
+The NMOS-input error amplifier does nothing while the ramping reference is below
+about 0.7 V, so at ss_cold vdrv sat at 0 and then jumped to 1.06 V in 75 ns. NMOS
+and PMOS pairs now feed shared output mirrors. With a cut-off pair its mirror
+diodes floated and the ramp pushed one to 2.085 V, so 0.6 uA bleeds hold all four
+on. A five-transistor amplifier could not pull its output below its tail (0.63 V at
+ff_hot), which let vdrv rise to 1.98 V with no load; the outputs are mirrored.
+
+Rail loop gain at no load
+-------------------------
+
+With only the 15 uA divider as load at ff_hot, the pass device's gate sat 0.12 V
+below vdd, the resistor-loaded driver stage had a gain of about 3 and the phase
+margin was 24 to 31 degrees. A current-source pull-up, an NMOS minimum load of 19
+to 28 uA and a 24 kOhm and 16.6 pF PI network give 57 to 68 degrees.
+
+Soft start steps and spread
+---------------------------
+
+A reference built as half of the copy drew 2.4 uA from the copy buffer and left
+vdrv 2.9% low; the ramp now runs to the full 1.2 V, where the sampling capacitor
+returns at the copy's own level. The copy's 35 mV steps kicked vref by 10 mV
+through the buffer's tail, and 1 pF on the tail and 1.8 pF on the pin bring that
+to 0.4 to 0.6 mV. Standard-threshold transmission gates barely conducted mid-rail
+at 1.62 V and stretched the ramp to 0.61 us; low-threshold gates give 0.39 to
+0.42 us. The first clock watch charged a MIM from a current that followed the
+supply, so its timeout spread from 0.29 to 0.56 us over the crossings; timing a
+PMOS gate capacitor against a copy of the bias diode gives 0.36 to 0.49 us.
+
+Layout slips
+------------
+
+The core bench's ck_a started low while its .ic held plate A high, so the first
+edge pumped an extra packet and the figure read 30 to 45 mV high; ck_a now starts
+high. A mirrored metal4 bar that ran towards the tile centre left branch B's two
+unit columns apart (LVS found 12 capacitor groups against 8). li1 did not enclose
+the contacts at the guard ring's corners (li.5). Full capm contact coverage made
+Magic count metal4 over the MIM as 4.5% more capacitance; a 0.6 um contact stripe
+leaves 0.35%. Stale .mag files in build/layout were loaded in place of fresh ones,
+so the script now empties its output folder first.
