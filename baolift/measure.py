@@ -13,10 +13,10 @@ TARGET_V = 5.0
 # Bench timing in microseconds, matching the decks in benches/
 TIMING = {
     "startup": {"en": 0.02, "settled": (2.5, 3.0), "vref": (0.02, 1.0)},
-    "loadstep": {"before": (0.5, 1.0), "step": 1.0, "after": (1.0, 1.6), "stress": (0.1, 1.6)},
-    "ripple": {"window": (0.5, 1.0), "returned": 5.0e-3},
-    "supply": {"window": (0.5, 1.0)},
-    "untrimmed": {"windows": ((0.5, 2.3), (2.5, 2.8), (3.0, 3.3))},
+    "loadstep": {"before": (0.5, 0.8), "step": 0.8, "after": (0.8, 1.3), "stress": (0.1, 1.3)},
+    "ripple": {"window": (0.5, 0.8), "returned": 5.0e-3},
+    "supply": {"window": (0.5, 0.8)},
+    "untrimmed": {"windows": ((0.5, 2.3), (2.45, 2.65), (2.8, 3.0))},
 }
 MICRO = 1e-6
 VREF_V = 1.2

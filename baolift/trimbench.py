@@ -15,13 +15,13 @@ TEST_VDD = 1.8
 TEST_TEMP = 27
 VREF_V = 1.2
 READ_LOAD = 100e-6
-READ_WINDOW = (0.5e-6, 0.7e-6)
-READ_STOP = "0.72u"
+READ_WINDOW = (0.5e-6, 0.6e-6)
+READ_STOP = "0.62u"
 
 # The loads in the order of the untrimmed bench: two 0 uA limit cycles first
-LOAD_STEPS = "0 0 2.3u 0 2.31u 100u 2.8u 100u 2.81u 200u"
-LOAD_WINDOWS = ((0.5e-6, 2.3e-6), (2.5e-6, 2.8e-6), (3.0e-6, 3.3e-6))
-LOAD_STOP = "3.32u"
+LOAD_STEPS = "0 0 2.3u 0 2.31u 100u 2.65u 100u 2.66u 200u"
+LOAD_WINDOWS = ((0.5e-6, 2.3e-6), (2.45e-6, 2.65e-6), (2.8e-6, 3.0e-6))
+LOAD_STOP = "3.02u"
 PHASE = "xdut.phase"
 TEMPLATE = os.path.join("benches", "trim_part.sp")
 

@@ -28,11 +28,11 @@ xdut vdd 0 clk vref en trim4 trim3 trim2 trim1 trim0 vout baolift
 
 * Load: 100 pF, the sink stepping at 1 us
 cload vout 0 100p
-vstep step 0 pwl(0 0 1u 0 1.01u 200u)
+vstep step 0 pwl(0 0 0.8u 0 0.81u 200u)
 vsink vout sink 0
 bsink sink 0 i=v(step)*min(1, max(v(sink), 0)/0.3)
 
-.tran 0.1n 1.62u 0 0.5n
+.tran 0.1n 1.32u 0 0.5n
 .control
 run
 write loadstep.raw

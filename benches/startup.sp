@@ -34,7 +34,7 @@ bsink sink 0 i=100u*min(1, max(v(sink), 0)/0.3)
 
 * The clock has run before en rises, so the clock watch starts cleared
 .ic v(xdut.xrail.xsequencer.timer_a)=0 v(xdut.xrail.xsequencer.timer_b)=0
-.tran 0.1n 4.02u 0 0.5n
+.tran 0.1n 3.72u 0 0.5n
 .control
 run
 write startup.raw

@@ -33,7 +33,7 @@ vsink vout sink 0
 bsink sink 0 i=v(step)*min(1, max(v(sink), 0)/0.3)
 
 .save v(vout) v(vdd) v(xdut.phase) i(vsup)
-.tran 0.1n 1.02u 0 0.5n
+.tran 0.1n 0.82u 0 0.5n
 .control
 run
 write supply.raw
