@@ -4,6 +4,8 @@
 array set size {
     refill   {nfet_01v8_lvt 20 0.15 4}
     transfer {pfet_01v8_lvt 60 0.35 12}
+    well_n   {nfet_01v8_lvt 2 0.15 1}
+    well_p   {pfet_01v8_lvt 4 0.35 1}
     p1       {pfet_01v8 2 0.15 1}
     n1       {nfet_01v8 1 0.15 1}
     p2       {pfet_01v8 8 0.15 2}
@@ -22,7 +24,7 @@ set rows 2
 # Floorplan in um: tile pitch, row centres, straps and tracks
 set tile 134.0
 set centre [expr {$tile / 2}]
-set driver_x 12.0
+set driver_x 1.0
 set row_n 11.6
 set row_p 19.8
 set row_tub 12.8
@@ -31,11 +33,13 @@ set ck_a {1.8 2.6}
 set vdd_line {3.2 4.2}
 set vss_strap {4.8 7.8}
 set vdrv_strap {24.0 27.0}
-set track_a {28.3 28.9}
-set track_b {29.6 30.2}
+set track_a {27.6 28.2}
+set track_b {29.9 30.5}
 set cap_bar {31.4 31.7}
 set cap_base 32.0
 set stage_wire [expr {$row_tub - 1.6}]
+set pw_bus {7.95 8.25}
+set nw_bus {16.7 17.0}
 
 # Start from an empty output folder, so that no stale cell is loaded
 file mkdir build/layout
@@ -126,8 +130,10 @@ proc bar {d half parity to {tie 0}} {
         lappend xs $ring
     }
     lappend xs $to
-    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] $y2
-    return [list $y1 $y2]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+    rect metal2 $x1 $y1 $x2 $y2
+    return [list $y1 $y2 $x1 $x2]
 }
 
 # Gate bars on metal1 above and below the fingers, out to a spine at x
@@ -249,10 +255,45 @@ proc riser {x y track} {
     cut via3 $x [expr {($y1 + $y2) / 2}]
 }
 
+# Gate spine on metal1 with a via to metal3 at height y
+proc stem {x span y} {
+    lassign $span bottom top
+    rect metal1 [expr {$x - 0.15}] [expr {min($bottom, $y - 0.3)}] [expr {$x + 0.15}] [expr {max($top, $y + 0.3)}]
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+    cut via2 $x $y 0.4 0.37
+}
+
+# Stack from metal2 down at x onto the stage input on metal4
+proc to_input {x} {
+    global stage_wire
+    cut via2 $x $stage_wire
+    cut metal3 $x $stage_wire 0.6 0.6
+    cut via3 $x $stage_wire
+}
+
+# Guard ring of a device to a well bus above or below it
+proc tie {d bus} {
+    lassign $bus y1 y2
+    set x [dict get $d ring]
+    set y [dict get $d y]
+    set h [dict get $d half_height]
+    if {$y1 > $y} {
+        via1 $x [expr {$y + $h - 0.6}] [expr {$y + $h - 0.3}]
+        rect metal2 [expr {$x - 0.16}] [expr {$y + $h - 0.6}] [expr {$x + 0.16}] $y2
+    } else {
+        via1 $x [expr {$y - $h + 0.3}] [expr {$y - $h + 0.6}]
+        rect metal2 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] [expr {$y - $h + 0.6}]
+    }
+}
+
+proc left {d} {expr {[dict get $d x] - [dict get $d half_width]}}
+proc right {d} {expr {[dict get $d x] + [dict get $d half_width]}}
+
 # One stage: tub, flying caps, drivers and the rails across the tile
 proc draw_stage {} {
     global size tile centre driver_x row_tub ck_a ck_b vdd_line vss_strap vdrv_strap
-    global track_a track_b cap_bar cap_base stage_wire unit columns rows driver_box
+    global track_a track_b cap_bar cap_base stage_wire unit columns rows driver_box pw_bus nw_bus
     puts "drawing baolift_stage"
     load baolift_stage -silent
     set y $row_tub
@@ -286,66 +327,105 @@ proc draw_stage {} {
         via1 $input [expr {[lindex $line 0] + 0.15}] [expr {[lindex $line 1] - 0.15}]
     }
 
-    # Switches: NMOS pair at the centre, PMOS outside, branch b mirrored
-    set na [mos xna $size(refill) [list right [expr {$centre - 0.5}]] $y]
-    set nb [mos xnb $size(refill) [list left [expr {$centre + 0.5}]] $y 1]
-    set na_left [expr {[dict get $na x] - [dict get $na half_width]}]
-    set nb_right [expr {[dict get $nb x] + [dict get $nb half_width]}]
-    set pa [mos xpa $size(transfer) [list right [expr {$na_left - 1.4}]] $y]
-    set pb [mos xpb $size(transfer) [list left [expr {$nb_right + 1.4}]] $y 1]
-    set pa_left [expr {[dict get $pa x] - [dict get $pa half_width]}]
-    set pa_right [expr {[dict get $pa x] + [dict get $pa half_width]}]
-    set pb_left [expr {[dict get $pb x] - [dict get $pb half_width]}]
-    set pb_right [expr {[dict get $pb x] + [dict get $pb half_width]}]
+    # Place the switches from the centre outwards, branch b mirrored, rings away from the gate spines
+    set wn1 [mos xwn1 $size(well_n) [list right [expr {$centre - 1.2}]] $y 1]
+    set wn2 [mos xwn2 $size(well_n) [list left [expr {$centre + 1.2}]] $y]
+    set na [mos xna $size(refill) [list right [expr {[left $wn1] - 0.2}]] $y]
+    set nb [mos xnb $size(refill) [list left [expr {[right $wn2] + 0.2}]] $y 1]
+    set wn3 [mos xwn3 $size(well_n) [list right [expr {[left $na] - 1.4}]] $y 1]
+    set wn4 [mos xwn4 $size(well_n) [list left [expr {[right $nb] + 1.4}]] $y]
+    set pa [mos xpa $size(transfer) [list right [expr {[left $wn3] - 1.0}]] $y]
+    set pb [mos xpb $size(transfer) [list left [expr {[right $wn4] + 1.0}]] $y 1]
+    set wp3 [mos xwp3 $size(well_p) [list right [expr {[left $pa] - 1.4}]] $y 1]
+    set wp4 [mos xwp4 $size(well_p) [list left [expr {[right $pb] + 1.4}]] $y]
+    set wp2 [mos xwp2 $size(well_p) [list right [expr {[left $wp3] - 0.2}]] $y]
+    set wp1 [mos xwp1 $size(well_p) [list left [expr {[right $wp4] + 0.2}]] $y 1]
 
     # Deep n-well tub: n-well ring over its edge, isolated p-well inside
     set half_tub [expr {[dict get $na half_height] + 0.6}]
-    set tub_x1 [expr {$pa_left - 1.1}]
-    set tub_x2 [expr {$pb_right + 1.1}]
+    set tub_x1 [expr {[left $wp2] - 1.1}]
+    set tub_x2 [expr {[right $wp1] + 1.1}]
     set tub_y1 [expr {$y - $half_tub - 1.03}]
     set tub_y2 [expr {$y + $half_tub + 1.03}]
     rect dnwell $tub_x1 $tub_y1 $tub_x2 $tub_y2
     rect nwell [expr {$tub_x1 - 0.4}] [expr {$tub_y1 - 0.4}] [expr {$tub_x2 + 0.4}] [expr {$tub_y2 + 0.4}]
-    rect pwell $pa_right [expr {$y - $half_tub}] $pb_left [expr {$y + $half_tub}]
+    rect pwell [right $pa] [expr {$y - $half_tub}] [left $pb] [expr {$y + $half_tub}]
     tap_ring [expr {$tub_x1 - 2.0}] [expr {$tub_y1 - 2.0}] [expr {$tub_x2 + 2.0}] [expr {$tub_y2 + 2.0}]
     for {set x [expr {$tub_x1 - 1.0}]} {$x < $tub_x2 + 1.0} {set x [expr {$x + 2.0}]} {
         cut via1 $x [expr {$tub_y1 - 1.7}] 0.4 0.32
     }
 
-    # Stage input: NMOS sources and p-well ties, out on metal4 to the left
-    set source_a [bar $na lower even [dict get $na x] 1]
-    bar $nb lower even [dict get $nb x] 1
-    rect metal2 [dict get $na ring] [lindex $source_a 0] [dict get $nb ring] [lindex $source_a 1]
-    rect metal2 [expr {$centre - 0.2}] [expr {$stage_wire - 0.3}] [expr {$centre + 0.2}] [lindex $source_a 1]
-    cut via2 $centre $stage_wire
-    cut metal3 $centre $stage_wire 0.6 0.6
-    cut via3 $centre $stage_wire
-    rect metal4 0 [expr {$stage_wire - 0.3}] [expr {$centre + 0.3}] [expr {$stage_wire + 0.3}]
-
-    # Stage output: PMOS sources and n-well ties, joined on metal3, out to the right
-    set source_p [bar $pa lower even [dict get $pa x] 1]
-    bar $pb lower even [dict get $pb x] 1
-    lassign $source_p low high
-    set line_top [expr {$low + 0.45}]
-    rect metal3 [expr {[dict get $pa x] - 3.2}] $low [expr {[dict get $pb x] + 3.2}] $line_top
-    foreach d [list $pa $pb] {
-        foreach offset {-3 0 3} {
-            cut via2 [expr {[dict get $d x] + $offset}] [expr {($low + $line_top) / 2}] 0.4 0.37
-        }
-    }
-    set out_x [expr {[dict get $pb x] + 2.0}]
-    cut via3 [expr {$out_x - 0.5}] [expr {($low + $line_top) / 2}] 0.4 0.37
-    rect metal4 [expr {$out_x - 0.8}] [expr {$stage_wire - 0.3}] [expr {$out_x - 0.2}] $line_top
-    rect metal4 [expr {$out_x - 0.8}] [expr {$stage_wire - 0.3}] $tile [expr {$stage_wire + 0.3}]
-
     # Drains to their own top plate, gates to the other one
-    set spines [list [expr {$pa_left - 0.7}] [expr {$na_left - 0.7}] \
-        [expr {$nb_right + 0.7}] [expr {$pb_right + 0.7}]]
+    set spines [list [expr {[left $pa] - 0.7}] [expr {[left $na] - 0.7}] \
+        [expr {[right $nb] + 0.7}] [expr {[right $pb] + 0.7}]]
     foreach d [list $pa $na $nb $pb] spine_x $spines own {a a b b} other {b b a a} {
         set drain [bar $d upper odd [dict get $d x]]
         riser [dict get $d x] [expr {[lindex $drain 0] + 0.4}] [set track_$own]
         spine $spine_x [gates $d $spine_x] [set track_$other]
     }
+
+    # Put the top-plate well switches on the drain bar and gate spine of their neighbour
+    foreach d [list $wp3 $wn3 $wn4 $wp4] next [list $pa $na $nb $pb] spine_x $spines \
+            plate {odd odd even even} well {even even odd odd} {
+        bar $d upper $plate [dict get $next x]
+        bar $d lower $well [dict get $d x] 1
+        gates $d $spine_x
+    }
+
+    # Take the refill sources and the in-side well switches down to the stage input
+    set source_n [bar $na lower even [dict get $na x]]
+    bar $nb lower even [dict get $nb x]
+    bar $wn1 lower even [dict get $na x]
+    bar $wp2 lower even [dict get $wp2 x]
+    foreach d [list $na $nb $wp2] {
+        set x [dict get $d x]
+        rect metal2 [expr {$x - 0.2}] [expr {$stage_wire - 0.3}] [expr {$x + 0.2}] [lindex $source_n 1]
+        to_input $x
+    }
+
+    # Join the transfer sources and the out-side well switches on the metal3 output line
+    set source_p [bar $pa lower even [dict get $pa x]]
+    bar $pb lower even [dict get $pb x]
+    lassign $source_p low high
+    set line_y [expr {$low + 0.225}]
+    set out_spine [expr {[left $wp2] - 0.7}]
+    set in_spine [expr {[right $wp1] + 0.7}]
+    set out_x [expr {$in_spine + 1.0}]
+    rect metal3 [expr {$out_spine - 0.3}] $low [expr {$out_x + 0.3}] [expr {$low + 0.45}]
+    foreach d [list $pa $pb] {
+        foreach offset {-3 0 3} {
+            cut via2 [expr {[dict get $d x] + $offset}] $line_y 0.4 0.37
+        }
+    }
+    foreach d [list $wn2 $wp1] {
+        lassign [bar $d lower odd [dict get $d x]] y1 y2 x1 x2
+        cut via2 [expr {($x1 + $x2) / 2}] $line_y 0.4 0.37
+    }
+
+    # Cross the gates of the stage-node well switches to the other node
+    foreach d [list $wp2 $wn1] spine_x [list $out_spine [expr {$centre - 0.5}]] {
+        stem $spine_x [gates $d $spine_x] $line_y
+    }
+    foreach d [list $wn2 $wp1] spine_x [list [expr {$centre + 0.5}] $in_spine] {
+        stem $spine_x [gates $d $spine_x] $stage_wire
+        to_input $spine_x
+    }
+
+    # Run the input in on metal4 from the left edge and the output out past the tub
+    rect metal4 0 [expr {$stage_wire - 0.3}] [expr {$in_spine + 0.3}] [expr {$stage_wire + 0.3}]
+    cut via3 $out_x $line_y 0.4 0.37
+    rect metal4 [expr {$out_x - 0.3}] [expr {$stage_wire - 0.3}] [expr {$out_x + 0.3}] [expr {$low + 0.45}]
+    rect metal4 [expr {$out_x - 0.3}] [expr {$stage_wire - 0.3}] $tile [expr {$stage_wire + 0.3}]
+
+    # Tie the stage-node switches to their rings, and every ring to its well's bus
+    foreach d [list $wn1 $wp2] {bar $d upper odd [dict get $d x] 1}
+    foreach d [list $wn2 $wp1] {bar $d upper even [dict get $d x] 1}
+    foreach d [list $wn3 $na $wn1 $wn2 $nb $wn4] {tie $d $pw_bus}
+    foreach d [list $wp2 $wp3 $pa $pb $wp4 $wp1] {tie $d $nw_bus}
+    rect metal2 [expr {[dict get $wn3 ring] - 0.16}] [lindex $pw_bus 0] \
+        [expr {[dict get $wn4 ring] + 0.16}] [lindex $pw_bus 1]
+    rect metal2 [expr {[dict get $wp2 ring] - 0.16}] [lindex $nw_bus 0] \
+        [expr {[dict get $wp1 ring] + 0.16}] [lindex $nw_bus 1]
 
     # Top-plate tracks, crossing once under the caps
     set link_a [expr {[lindex $spines 0] - 1.8}]
@@ -370,10 +450,15 @@ proc draw_stage {} {
         move to [grid [expr {$x - $half_width}]] [grid [expr {$y - $half_height}]]
         select clear
 
-        # The top-plate stubs reach 0.6 um past the metal3 plates
+        # The top-plate stubs reach 0.6 um past the metal3 plates. The bar joins the
+        # stubs, which run up the middle of each column, to the link.
         rect metal3 [expr {$x - $half_width}] $cap_base [expr {$x + $half_width}] [expr {$y + $half_height - 0.6}]
-        set far [expr {$branch eq "a" ? $x - $half_width : $x + $half_width}]
-        rect metal4 $far [lindex $cap_bar 0] $link [lindex $cap_bar 1]
+        if {$branch eq "a"} {
+            set ends [list [expr {$x - $half_width}] [expr {max($link, $x + $half_width / 2)}]]
+        } else {
+            set ends [list [expr {min($link, $x - $half_width / 2)}] [expr {$x + $half_width}]]
+        }
+        rect metal4 [lindex $ends 0] [lindex $cap_bar 0] [lindex $ends 1] [lindex $cap_bar 1]
     }
     select top cell
     set ::stage_box [lmap v [select bbox] {expr {$v / 200.0}}]
