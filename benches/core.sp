@@ -15,10 +15,11 @@ cload vout 0 100p
 iload vout 0 200u
 
 * Start on the loaded ladder, phase held with plate A high
-* The extracted core settles at vdd + 3.77 V at ss, 3.91 V at tt and 3.93 V at
-* ff_hot. The start is set a little below, so that the output approaches from
-* below (R_th times 100 pF is about 0.6 us) and the figure errs low.
-.param ladder={min(3.9, 3.77 + 0.8*(vdd - 1.62))}
+* The extracted core settles at vdd + 3.76 to 3.77 V at ss, 3.89 V at tt and
+* 3.90 V at ff_hot. The start is set a little below, so that the output
+* approaches from below (R_th times 100 pF is about 0.6 us) and the figure errs
+* low.
+.param ladder={min(3.88, 3.75 + 0.8*(vdd - 1.62))}
 .param gain={ladder/4}
 .ic v(vout)={vdd+ladder}
 + v(xdut.st1)={vdd+gain} v(xdut.st2)={vdd+2*gain} v(xdut.st3)={vdd+3*gain}
