@@ -15,7 +15,7 @@ xcore ck_a ck_b vdrv vout vdd 0 baolift_core
 .param gain={(5-vdd)/4}
 .ic v(xcore.st1)={vdd+gain} v(xcore.st2)={vdd+2*gain} v(xcore.st3)={vdd+3*gain}
 
-.save v(vdd) v(ck_a) v(ck_b) v(xcore.xs2.plate_a) v(xcore.xs2.plate_b) v(phase)
+.save v(vdd) v(ck_a) v(ck_b) v(xcore.xs2_plate_a) v(xcore.xs2_plate_b) v(phase)
 .tran 10p 130n
 .control
 run
@@ -26,11 +26,11 @@ let vhalf = 0.5*vdd_level
 let high = 0.9*1.355
 
 * Measure the first cycle after 85 ns, the pump near its ladder
-meas tran rise_a trig v(xcore.xs2.plate_a) val=$&low rise=1 td=85n targ v(xcore.xs2.plate_a) val=$&high rise=1 td=85n
-meas tran fall_a trig v(xcore.xs2.plate_a) val=$&high fall=1 td=85n targ v(xcore.xs2.plate_a) val=$&low fall=1 td=85n
-meas tran lead_a trig v(xcore.xs2.plate_a) val=$&mid rise=1 td=85n targ v(xcore.xs2.plate_b) val=$&mid fall=1 td=85n
-meas tran lead_b trig v(xcore.xs2.plate_b) val=$&mid rise=1 td=85n targ v(xcore.xs2.plate_a) val=$&mid fall=1 td=85n
-meas tran delay_a trig v(phase) val=$&vhalf rise=1 td=85n targ v(xcore.xs2.plate_a) val=$&mid rise=1 td=85n
+meas tran rise_a trig v(xcore.xs2_plate_a) val=$&low rise=1 td=85n targ v(xcore.xs2_plate_a) val=$&high rise=1 td=85n
+meas tran fall_a trig v(xcore.xs2_plate_a) val=$&high fall=1 td=85n targ v(xcore.xs2_plate_a) val=$&low fall=1 td=85n
+meas tran lead_a trig v(xcore.xs2_plate_a) val=$&mid rise=1 td=85n targ v(xcore.xs2_plate_b) val=$&mid fall=1 td=85n
+meas tran lead_b trig v(xcore.xs2_plate_b) val=$&mid rise=1 td=85n targ v(xcore.xs2_plate_a) val=$&mid fall=1 td=85n
+meas tran delay_a trig v(phase) val=$&vhalf rise=1 td=85n targ v(xcore.xs2_plate_a) val=$&mid rise=1 td=85n
 
 * Report in ns
 let edge_rise = rise_a*1e9

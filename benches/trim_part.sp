@@ -10,10 +10,10 @@ Baolift trim reading at one code
 * Pump state near regulation, phase held with plate A high
 .ic v(vout)={vreg}
 + v(xdut.xcore.st1)={vdd+gain} v(xdut.xcore.st2)={vdd+2*gain} v(xdut.xcore.st3)={vdd+3*gain}
-+ v(xdut.xcore.xs1.top_a)={vdd+gain} v(xdut.xcore.xs1.top_b)={vdd}
-+ v(xdut.xcore.xs2.top_a)={vdd+2*gain} v(xdut.xcore.xs2.top_b)={vdd+gain}
-+ v(xdut.xcore.xs3.top_a)={vdd+3*gain} v(xdut.xcore.xs3.top_b)={vdd+2*gain}
-+ v(xdut.xcore.xs4.top_a)={vreg} v(xdut.xcore.xs4.top_b)={vdd+3*gain}
++ v(xdut.xcore.xs1_top_a)={vdd+gain} v(xdut.xcore.xs1_top_b)={vdd}
++ v(xdut.xcore.xs2_top_a)={vdd+2*gain} v(xdut.xcore.xs2_top_b)={vdd+gain}
++ v(xdut.xcore.xs3_top_a)={vdd+3*gain} v(xdut.xcore.xs3_top_b)={vdd+2*gain}
++ v(xdut.xcore.xs4_top_a)={vreg} v(xdut.xcore.xs4_top_b)={vdd+3*gain}
 + v(xdut.xgate.slave)=0
 
 * Driver rail regulating, with the clock watch cleared and the soft start done

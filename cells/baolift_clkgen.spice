@@ -23,14 +23,16 @@ xp_xb b2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3
 xn_xb b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * Output buffers, four driver inputs each
-xp_a3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* Strong pull-up paths (12 um against 4 um) make each rising output lead, so that the rising
+* bottom plate still leads at ss_cold through the drawn core's driver wiring
+xp_a3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
 xn_a3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xp_a4 ck_a a3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.7 as=3.5 pd=13 ps=26
-xn_a4 ck_a a3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.9 as=1.7 pd=7 ps=13
-xp_b3 b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xp_a4 ck_a a3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+xn_a4 ck_a a3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xp_b3 b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
 xn_b3 b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xp_b4 ck_b b3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.7 as=3.5 pd=13 ps=26
-xn_b4 ck_b b3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.9 as=1.7 pd=7 ps=13
+xp_b4 ck_b b3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+xn_b4 ck_b b3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * Output wiring to the eight drivers, an estimate until the top level is drawn
 cw_a ck_a vss 60f
