@@ -75,7 +75,7 @@ table of the README and in signoff/pending when unmet.
        in start-up and the output overshoots by 1.8%.
      - moderate
      - Every tap has its own capacitors to vout and to vss in its own ratio.
-     - Start-up at codes 0 and 31, to be run once outside CI. Not run yet.
+     - Start-up at codes 0 and 31, run once outside CI (doc/crossings.rst).
    * - 9
      - A bench that sets only v(vout) leaves the inner stages at the en-low
        operating point.
@@ -117,6 +117,175 @@ table of the README and in signoff/pending when unmet.
        0 V when en rises.
      - Row rail_discharge (vdrv below 0.1 V after 1 us of en low) and the
        en-low restart in the startup bench, whose stress is in stress_startup.
+
+Review of the first circuit
+---------------------------
+
+The first transistor-level circuit was read at a design review (cases 14 to 27 of
+the architecture's design review). Each case below has the fix now in the cells
+and the row, test or run that covers it. Figures named "CI" are from the sign-off
+run given under Results, on the extracted core for the whole-circuit benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 14
+     - Refill-switch drains 1.17 V below their p-well in start-up and 0.54 to
+       0.62 V in regulation; the tub junctions are in no figure.
+     - Eight well-bias switches a stage: the p-well follows the lowest and the
+       deep n-well the highest of the stage nodes and top plates. The falling
+       plate is driven by a quarter-size NMOS with a soft gate.
+     - Rows junction_forward_startup and junction_forward_load_step, whose
+       figure now holds every tub (p-well over deep n-well and deep n-well over
+       substrate, found from the device bodies, tests/test_waveform.py). Row
+       plate_edge stays open with three recorded attempts (design notes).
+   * - 15
+     - Each pumped phase draws about 2 pC back from the output.
+     - Complementary phases with the rising plate leading the falling one.
+     - Row clkgen_plate_lead (0 to 0.2 ns); the ripple bench prints
+       returned_pc; rows ripple_stretch and efficiency_stretch tried again.
+   * - 16
+     - 10 mV of stress margin, set by a comparator AOI stack node.
+     - Late inputs next to the output in the AOI stacks, damping capacitors on
+       floating stack nodes in the comparator, clock gate and rail logic.
+     - Rows comparator_stress, clkgate_stress and rail_stress at 2.1 V, and
+       stress_startup and stress_load_step.
+   * - 17
+     - The soft start spreads 1.77 times and draws 10 uA from vref.
+     - A switched-capacitor ramp clocked by clk from a buffered copy of vref.
+     - Rows rail_ramp, rail_clock_restart, rail_vref_dip and startup_vref_dip.
+   * - 18
+     - The divider's capacitive ratio is 1 to 2% off its resistive one, so the
+       output settles low after start-up.
+     - Tap capacitors with equal 1/w + 1/l, and load compensation on the tree.
+     - Row divider_tracking (open away from tt). The row that compares the
+       start-up's settled output with the regulating one is not built: a second
+       macro in the start-up deck would double its cost (signoff/pending).
+   * - 19
+     - The divider bench loads the tap with 30 fF.
+     - The bench loads each tap with a strobed comparator and 10 fF.
+     - Row divider_settle.
+   * - 20
+     - Averages over part of a 0.6 to 1.6 us limit cycle.
+     - Every average runs from one pumped phase to a later one, and fails with
+       fewer than two.
+     - Rows untrimmed, untrimmed_mismatch, trimmed and supply_current;
+       tests/test_waveform.py.
+   * - 21
+     - Overdrive and stress bound checked at one supply and 5.0 V only.
+     - The sizing script checks every supply and the trim ends, and sets vdrv
+       to 1.355 V from code 0 at 1.98 V.
+     - tests/test_sizing.py; the crossings ss_cold_hv and the start-up at codes
+       0 and 31 (doc/crossings.rst).
+   * - 22
+     - A clock that stops, or en before the clock, leaves vdrv at full value.
+     - A clock watch discharges vdrv after 0.36 to 0.49 us without a clk edge,
+       and the rail ramps again when clk returns.
+     - Rows rail_clock_early, rail_clock_timeout, rail_clock_discharge and
+       rail_clock_restart; mode runs en_early and clk_stop (doc/crossings.rst).
+   * - 23
+     - Stage-4 flying caps and the divider's capacitors carry 4 to 4.5 V.
+     - The start-up and load-step benches print the largest voltage across any
+       MIM.
+     - Rows mim_voltage_startup and mim_voltage_load_step at 5.0 V.
+   * - 24
+     - The trim search lands on code 16 at every corner.
+     - The same search with vref at 1.164 and 1.236 V.
+     - Row trim_vref at tt.
+   * - 25
+     - The Thevenin figure in the notes came from a wrong measurement.
+     - The model takes its source from an open-loop core run at each corner.
+     - The model bench of the next build; the core bench prints the open-loop
+       output at 200 uA (row core_drive).
+   * - 26
+     - CI spent 116 core-minutes, and a later machine may have two cores.
+     - Mismatch for the model on block benches, whole-circuit benches budgeted
+       in microseconds, only the measured nodes saved, fingers merged in the
+       extracted core.
+     - The CI time in the closing note of the issue and in the README.
+   * - 27
+     - The supply budget lines were wrong.
+     - The rail's divider draws 15 uA; the README restates the budget from
+       measured lines.
+     - Row supply_current.
+
+Review of the second-build change
+---------------------------------
+
+The change above was given, with the specification, to one reviewer who had no
+part in it and worked by reading and hand calculation only. Its findings, with
+what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Response
+     - Covered by
+   * - 28
+     - Start-up at ff_hot with a fast rail ramp: vdrv full before vout rises
+       puts about 2.3 V across the switches.
+     - serious
+     - Not changed; the stress figure covers every device over the start-up.
+     - Row stress_startup at every corner; mode runs startup_code0, en_early
+       and clk_stop at ff_hot.
+   * - 29
+     - Static wells forward-bias every tub while vout is below vdd.
+     - serious
+     - Well-bias switches on the stage nodes and top plates.
+     - Row junction_forward_startup, with the tubs in its figure.
+   * - 30
+     - A 20 ps lead is too small for the top plate to turn the switch off, and
+       driver skew eats it.
+     - moderate
+     - The lead is 0.05 to 0.14 ns at the plates of the drawn core.
+     - Row clkgen_plate_lead; returned_pc in the ripple bench.
+   * - 31
+     - Parked phases could leave both plates low in skip mode.
+     - moderate
+     - The phases are complementary at all times, so one plate is always high.
+     - Untrimmed and trim benches at 0 uA.
+   * - 32
+     - Rail droop at skip exit with vref low at ss_cold.
+     - moderate
+     - Not changed.
+     - Row load_step, row rail_droop; trim_vref at 1.164 V.
+   * - 33
+     - An NMOS-input error amplifier is dead below 0.7 V of ramp.
+     - moderate
+     - NMOS and PMOS input pairs.
+     - Row rail_ramp at ss_cold.
+   * - 34
+     - vdrv tracks vref, so vref +3% at code 0 passes the 2.0 V design bound.
+     - minor
+     - Not changed; the stress rows hold 2.2 V.
+     - trim_vref at 1.236 V, stress rows.
+   * - 35
+     - MOS and bottom-plate parasitics bring back 1 to 2% of divider tracking
+       error.
+     - minor
+     - Load compensation on the tree; 0.2 to 0.35% remains at the cap corners.
+     - Row divider_tracking (open).
+   * - 36
+     - A MIM can see reversed voltage in start-up.
+     - minor
+     - The figure is the largest magnitude, either sign.
+     - Rows mim_voltage_startup and mim_voltage_load_step.
+   * - 37
+     - Zero-load limit cycles make benches long; the clock watch must see the
+       ungated clock.
+     - minor
+     - The 0 uA windows hold two limit cycles, and the averaging fails on fewer.
+       The rail takes the macro's clk, before the clock gate.
+     - Test of the averaging on one cycle; rows untrimmed and trimmed.
 
 Results
 -------
