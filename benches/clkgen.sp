@@ -26,8 +26,9 @@ let vhalf = 0.5*vdd_level
 let high = 0.9*1.355
 
 * Measure the first cycle after 85 ns, the pump near its ladder
+* The fall is taken after 95 ns, clear of the dip that follows the rising plate's jump
 meas tran rise_a trig v(xcore.xs2_plate_a) val=$&low rise=1 td=85n targ v(xcore.xs2_plate_a) val=$&high rise=1 td=85n
-meas tran fall_a trig v(xcore.xs2_plate_a) val=$&high fall=1 td=85n targ v(xcore.xs2_plate_a) val=$&low fall=1 td=85n
+meas tran fall_a trig v(xcore.xs2_plate_a) val=$&high fall=1 td=95n targ v(xcore.xs2_plate_a) val=$&low fall=1 td=95n
 meas tran lead_a trig v(xcore.xs2_plate_a) val=$&mid rise=1 td=85n targ v(xcore.xs2_plate_b) val=$&mid fall=1 td=85n
 meas tran lead_b trig v(xcore.xs2_plate_b) val=$&mid rise=1 td=85n targ v(xcore.xs2_plate_a) val=$&mid fall=1 td=85n
 meas tran delay_a trig v(phase) val=$&vhalf rise=1 td=85n targ v(xcore.xs2_plate_a) val=$&mid rise=1 td=85n
