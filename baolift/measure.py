@@ -16,7 +16,7 @@ TIMING = {
     "loadstep": {"before": (0.5, 0.8), "step": 0.8, "after": (0.8, 1.3), "stress": (0.1, 1.3)},
     "ripple": {"window": (0.5, 0.8), "returned": 5.0e-3},
     "supply": {"window": (0.5, 0.8)},
-    "untrimmed": {"windows": ((0.5, 2.3), (2.45, 2.65), (2.8, 3.0))},
+    "untrimmed": {"windows": ((0.5, 1.3), (1.45, 1.65), (1.8, 2.0))},
 }
 MICRO = 1e-6
 VREF_V = 1.2
@@ -115,8 +115,9 @@ def loadstep(waves, netlist):
     timing = TIMING["loadstep"]
     time = wave(waves, "time")
     vout = wave(waves, "vout")
-    before_start, before_stop = waveform.cycle_window(
-        time, wave(waves, PHASE), phase_level(waves), *window_of(timing["before"]))
+    # The baseline is the average over the whole window before the step, which at 0 uA
+    # holds one or two limit cycles and no more
+    before_start, _ = window_of(timing["before"])
     after_start, after_stop = window_of(timing["after"])
     disturbance = waveform.step_disturbance(time, vout, after_start, after_stop, before_start)
     emit("disturbance_mv", disturbance * 1e3)

@@ -19,9 +19,9 @@ READ_WINDOW = (0.5e-6, 0.6e-6)
 READ_STOP = "0.62u"
 
 # The loads in the order of the untrimmed bench: two 0 uA limit cycles first
-LOAD_STEPS = "0 0 2.3u 0 2.31u 100u 2.65u 100u 2.66u 200u"
-LOAD_WINDOWS = ((0.5e-6, 2.3e-6), (2.45e-6, 2.65e-6), (2.8e-6, 3.0e-6))
-LOAD_STOP = "3.02u"
+LOAD_STEPS = "0 0 1.3u 0 1.31u 100u 1.65u 100u 1.66u 200u"
+LOAD_WINDOWS = ((0.5e-6, 1.3e-6), (1.45e-6, 1.65e-6), (1.8e-6, 2.0e-6))
+LOAD_STOP = "2.02u"
 PHASE = "xdut.phase"
 TEMPLATE = os.path.join("benches", "trim_part.sp")
 

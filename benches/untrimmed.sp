@@ -27,14 +27,14 @@ rtrim0 0 trim0 200
 xdut vdd 0 clk vref en trim4 trim3 trim2 trim1 trim0 vout baolift
 
 * Load: 100 pF, the sink at 0, 100 and 200 uA
-* The 0 uA limit cycle lasts up to 0.9 us, so its window holds two of them.
+* The 0 uA limit cycle lasts up to 0.35 us, so its window holds two of them.
 cload vout 0 100p
-vstep step 0 pwl(0 0 2.3u 0 2.31u 100u 2.65u 100u 2.66u 200u)
+vstep step 0 pwl(0 0 1.3u 0 1.31u 100u 1.65u 100u 1.66u 200u)
 vsink vout sink 0
 bsink sink 0 i=v(step)*min(1, max(v(sink), 0)/0.3)
 
 .save v(vout) v(vdd) v(xdut.phase)
-.tran 0.1n 3.02u 0 0.5n
+.tran 0.1n 2.02u 0 0.5n
 .control
 run
 write untrimmed.raw

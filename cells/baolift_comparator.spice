@@ -18,6 +18,12 @@ xm_in_r cas_r vref tail vss sky130_fd_pr__nfet_01v8 w=10 l=1.5 nf=2 ad=1.45 as=2
 xm_cas_t pre_t vdd cas_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xm_cas_r pre_r vdd cas_r vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
+* Hold the cascode nodes down while the tap is far below vref
+* In start-up the tap side is cut off and its rising gate lifted cas_t to 2.12 V at
+* ff_hot through the pair's gate capacitance. 55 fF each; the pole stays above 200 MHz.
+xc_cas_t cas_t vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc_cas_r cas_r vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 * Preamplifier tail
 * 10 um at w 0.69: about 15 uA with the tail near 0.46 V at tt
 xr_tail tail vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=10

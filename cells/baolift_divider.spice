@@ -70,6 +70,11 @@ xrs30 t30 t31 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1.695
 * w 2: 0.22% mismatch sigma
 xrb t31 vss vss sky130_fd_pr__res_xhigh_po w=2 l=213.281
 
+* Minimum load on vout
+* About 330 kOhm, 15 uA at 5 V: with the divider's 5 uA alone a zero-load limit cycle
+* lasted up to 1.6 us, so a pumped phase came too seldom to hold the output steady.
+xrbleed vout vss vss sky130_fd_pr__res_xhigh_po w=2 l=330
+
 * Split each tap capacitor between vout and vss in the ratio of its tap
 * Capacitors across the 1.2 to 1.9 kOhm segments would need over 100 pF each for the same tap capacitance.
 * Put the top plate (c0) on the tap and the bottom plate on vout or vss.
