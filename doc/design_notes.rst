@@ -262,3 +262,36 @@ the contacts at the guard ring's corners (li.5). Full capm contact coverage made
 Magic count metal4 over the MIM as 4.5% more capacitance; a 0.6 um contact stripe
 leaves 0.35%. Stale .mag files in build/layout were loaded in place of fresh ones,
 so the script now empties its output folder first.
+
+Plate drains forward-biased at en low
+-------------------------------------
+
+In the start-up bench's restart, en low lets the rail empty vdrv in about 0.3 us
+while the high plates stay up on their flying caps. Once vdrv falls below the
+PMOS threshold the plate is stranded, and with the last PMOS's n-well on vdrv its
+drain junction stood 0.55 V forward at ss_cold (stage 4, extracted core). The
+n-wells of both vdrv PMOS of each driver now sit on vdd, which brought the start-up
+junction figure at ss_cold to 0.35 V (schematic run). The cost is stress margin:
+a falling plate undershoots vss by about 0.18 V, so drain to body reaches 2.16 V
+at ff_hot against 2.2 V, where the n-well on vdrv had given about 1.54 V.
+
+Preamplifier cascode node lifted in start-up
+--------------------------------------------
+
+While the tap is far below vref the tap-side input device is cut off, and its rising
+gate lifted the cascode node cas_t through the pair's gate capacitance to 2.12 V
+at ff_hot (start-up on the extracted core). 55 fF of MIM on each cascode node holds
+it at 1.69 V; the comparator bench's resolve time, decisions and kickback did not
+move.
+
+Zero-load limit cycle longer than the benches
+---------------------------------------------
+
+At 0 uA only the divider's 5 uA discharged the output, so a pumped phase came every
+0.2 us at ff_hot, 0.77 us at tt and up to 1.6 us in mismatch samples, because one
+or two phases fire at each crossing. Two of the ten untrimmed samples had fewer
+than two pumped phases in the 1.8 us window, and the whole-cycle average failed, as
+it must. A 330 kOhm res_xhigh_po from vout to vss adds 15 uA of minimum load, and
+the cycle at tt is now 0.2 us, so the 0 uA window of the untrimmed and trim benches
+is 0.8 us. The load-step bench's baseline before the step stays a plain average
+over 0.3 us.
