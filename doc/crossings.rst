@@ -1,0 +1,147 @@
+Crossings and mode sequences
+============================
+
+The sign-off corners tie the supply to the process (ss at 1.62 V, ff at 1.98 V)
+and the passives to the transistors (res and cap low with ss, high with ff). The
+runs below cross them once, outside CI, and run the whole circuit through the
+mode sequences that the benches of CI do not. Each run is a ``signoff sim`` of
+crossings/baolift_crossings.toml, which includes signoff/baolift.toml and adds
+the corners and the mode benches. A failure is recorded here and either kept as
+a row of the sign-off or listed with its figure in signoff/pending.
+
+Block benches at the crossings
+------------------------------
+
+Run by ``make crossings`` (each block's bench at the five corners in turn) at
+commit 14658c7, with the clkgen bench run again the same way at commit 75614ff
+after its falling-edge measurement was mended. The corners are ss_cold_hv (ss,
+-40 C, 1.98 V), ff_hot_lv (ff, 125 C, 1.62 V), ss_cold_rc_high and
+ss_hot_rc_high (ss at 1.62 V with res and cap high) and ff_hot_rc_low (ff at
+1.98 V with res and cap low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 16 16 14
+
+   * - Figure (row)
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_cold_rc_high
+     - ss_hot_rc_high
+     - ff_hot_rc_low
+   * - divider settle, ns (1.0)
+     - 0.26
+     - 0.63
+     - 0.71
+     - 0.76
+     - 0.26
+   * - divider ratio, % (+-0.3125)
+     - -0.002 to 0.002
+     - -0.154 to 0.058
+     - -0.041 to 0.014
+     - -0.146 to 0.057
+     - -0.114 to 0.045
+   * - divider tracking, % (+-0.1)
+     - -0.197 to -0.125 (missed)
+     - 0.064 to 0.296 (missed)
+     - 0.124 to 0.243 (missed)
+     - 0.047 to 0.242 (missed)
+     - -0.112 to -0.057 (missed)
+   * - comparator resolve, ns (1.5)
+     - 0.62
+     - 0.81
+     - 1.07
+     - 1.14
+     - 0.54
+   * - comparator wrong decisions (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - comparator stress, V (2.1)
+     - 2.085
+     - 1.702
+     - 1.706
+     - 1.706
+     - 2.075
+   * - clock gate latency, ns (2.2)
+     - 1.81
+     - 1.86
+     - 2.02
+     - 1.99
+     - 1.76
+   * - clock gate wrong toggles (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - clock gate stress, V (2.1)
+     - 2.089
+     - 1.707
+     - 1.735
+     - 1.712
+     - 2.070
+   * - plate lead, ns (0 to 0.2)
+     - 0.121 to 0.155
+     - 0.087 to 0.114
+     - 0.048 to 0.104
+     - 0.096 to 0.131
+     - 0.109 to 0.139
+   * - plate edge, ns (0.3 to 0.8)
+     - 0.080 to 0.157 (missed)
+     - 0.070 to 0.387 (missed)
+     - 0.108 to 0.643 (missed)
+     - 0.082 to 0.269 (missed)
+     - 0.057 to 0.427 (missed)
+   * - rail phase margin, deg (45)
+     - 59.9
+     - 65.1
+     - 65.4
+     - 64.5
+     - 62.3
+   * - rail ramp, us (0.3 to 0.5)
+     - 0.383
+     - 0.435
+     - 0.477
+     - 0.426
+     - 0.393
+   * - vdrv settled, V (1.3347 to 1.3753)
+     - 1.356
+     - 1.367
+     - 1.358
+     - 1.364
+     - 1.363
+   * - vdrv droop, mV (60)
+     - 15.8
+     - 16.6
+     - 16.2
+     - 16.5
+     - 16.4
+   * - highest vdrv, V (1.5)
+     - 1.379
+     - 1.407
+     - 1.400
+     - 1.407
+     - 1.393
+   * - vdrv after 1 us of en low, V (0.1)
+     - 0.000
+     - 0.004
+     - 0.000
+     - 0.000
+     - 0.008
+   * - vref dip at en, mV (1)
+     - 0.77
+     - 0.48
+     - 0.41
+     - 0.38
+     - 0.72
+
+Every block keeps working at the crossings. The two rows that miss are the ones
+already open at the sign-off corners: divider_tracking, whose MOS and wiring
+share of the tap capacitance does not follow the MIM corner, and plate_edge,
+whose three attempts are in the design notes. Both stay in signoff/pending; no
+new row came from the crossings. The rail's clock-stop bench was run at four of
+these crossings while the rail was designed (timeout 0.395 to 0.437 us, ramp up to
+0.477 us, stress up to 2.042 V), and is not repeated here.
