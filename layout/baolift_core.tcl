@@ -186,21 +186,12 @@ proc draw_driver {} {
         set drain_n [bar $n upper odd $next]
         set drain_p [bar $p lower odd $next]
         bar $n lower even [dict get $n x] 1
-        set source_p [bar $p upper even [dict get $p x] [expr {$stage <= 2}]]
+        set source_p [bar $p upper even [dict get $p x] 1]
         if {$stage <= 2} {
             rect via2 [expr {$centre - 0.2}] [lindex $source_p 0] [expr {$centre + 0.2}] [lindex $source_p 1]
             rect metal3 [expr {$centre - 0.3}] [lindex $vdd_line 0] [expr {$centre + 0.3}] [expr {[lindex $source_p 1] + 0.1}]
         } else {
             rect metal2 [expr {$x}] [lindex $source_p 0] [expr {$x + $width}] [lindex $vdrv_strap 1]
-
-            # Take the n-well of the vdrv PMOS to vdd from the foot of its ring. A well on
-            # vdrv forward-biases the plate's drain when the rail empties vdrv with en low.
-            set ring [dict get $p ring]
-            set foot [expr {$row_p - [dict get $p half_height]}]
-            via1 $ring [expr {$foot + 0.3}] [expr {$foot + 0.6}]
-            rect metal2 [expr {$ring - 0.3}] [expr {$foot + 0.2}] [expr {$ring + 0.3}] [expr {$foot + 0.7}]
-            cut via2 $ring [expr {$foot + 0.45}]
-            rect metal3 [expr {$ring - 0.25}] [lindex $vdd_line 0] [expr {$ring + 0.25}] [expr {$foot + 0.7}]
         }
         set previous [list $drain_n $drain_p]
         set x [expr {$x + $width + 1.4}]
