@@ -11,15 +11,13 @@ xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5 ps=
 * Its high level of vdrv gives the last NMOS a soft gate, so the falling plate
 * stays slow enough for the refill switch to follow its top plate down.
 * 64 um: the PMOS works from 1.355 V of gate drive
-* The n-wells of both vdrv PMOS sit on vdd: when en falls the rail empties vdrv while
-* the plates stay up, and an n-well on vdrv forward-biased the plate's drain by 0.55 V.
-xp3 n3 n2 vdrv vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.3 as=10.4 pd=74 ps=83
+xp3 n3 n2 vdrv vdrv sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.3 as=10.4 pd=74 ps=83
 xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=3.5 pd=19 ps=28
 
 * Last stage
 * 120 um: the rising plate within 0.8 ns into 7.3 pF at ss_hot
 * 30 um: a quarter of the PMOS, for the falling plate (sizing script)
-xp4 plate n3 vdrv vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=20.3 pd=144 ps=168
+xp4 plate n3 vdrv vdrv sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=20.3 pd=144 ps=168
 xn4 plate n3 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.4 as=5.8 pd=36 ps=47
 .ends baolift_driver
 
