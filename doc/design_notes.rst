@@ -269,11 +269,15 @@ Plate drains forward-biased at en low
 In the start-up bench's restart, en low lets the rail empty vdrv in about 0.3 us
 while the high plates stay up on their flying caps. Once vdrv falls below the
 PMOS threshold the plate is stranded, and with the last PMOS's n-well on vdrv its
-drain junction stood 0.55 V forward at ss_cold (stage 4, extracted core). The
-n-wells of both vdrv PMOS of each driver now sit on vdd, which brought the start-up
-junction figure at ss_cold to 0.35 V (schematic run). The cost is stress margin:
-a falling plate undershoots vss by about 0.18 V, so drain to body reaches 2.16 V
-at ff_hot against 2.2 V, where the n-well on vdrv had given about 1.54 V.
+drain junction stood 0.55 V forward at ss_cold (stage 4, extracted core). Moving
+the n-wells of both vdrv PMOS of each driver to vdd brought the start-up junction
+figure at ss_cold to 0.35 V (schematic run), but it was taken back: with vdrv
+empty a plate whose driver PMOS is off floats, the drooping top plate pulls it
+0.4 V below vss, and against an n-well on vdd that put 2.38 V across the device in
+the clock-stop sequence at ff_hot (doc/crossings.rst). The n-wells stay on vdrv,
+and row junction_forward_startup stays open with this as its third attempt. A
+well that follows the higher of vdrv and the plate, or a pull-down on every plate
+while the rail is off, would answer both and is not built.
 
 Preamplifier cascode node lifted in start-up
 --------------------------------------------

@@ -3,8 +3,9 @@
 Baolift is a regulated 5.0 V charge-pump hard macro for the SKY130 PDK. It boosts
 the 1.62 to 1.98 V core rail to drive the gates of NMOS load switches, from -40 to
 125 C. Four cross-coupled stages of 1.8 V devices, each stage in its own deep
-n-well tub, are pushed through the bottom plates of their MIM flying capacitors by
-inverter drivers on a regulated 1.43 V rail. A StrongARM comparator compares a
+n-well tub whose wells follow the lowest and highest of its nodes, are pushed
+through the bottom plates of their MIM flying capacitors by inverter drivers on a
+regulated 1.355 V rail. A StrongARM comparator compares a
 trimmed tap of a res_xhigh_po divider with the 1.2 V reference at every clock
 edge, and a clock gate advances the pump by one phase only when the output is low
 (skip-mode regulation). Its main figure is the time to reach a trimmed 5.0 V on
