@@ -10,7 +10,7 @@ lsup vsup_r vdd 1n
 * Clock, enable and reference
 vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
 rclk clk_src clk 200
-ven en_src 0 pwl(0 0 20n 0 20.1n {vdd} 3u {vdd} 3.0001u 0 3.2u 0 3.2001u {vdd})
+ven en_src 0 pwl(0 0 20n 0 20.1n {vdd} 3u {vdd} 3.0001u 0 4u 0 4.0001u {vdd})
 ren en_src en 200
 vref vref_src 0 1.2
 rref vref_src vref 10k
@@ -34,7 +34,7 @@ bsink sink 0 i=100u*min(1, max(v(sink), 0)/0.3)
 
 * The clock has run before en rises, so the clock watch starts cleared
 .ic v(xdut.xrail.xsequencer.timer_a)=0 v(xdut.xrail.xsequencer.timer_b)=0
-.tran 0.1n 3.62u 0 0.5n
+.tran 0.1n 4.52u 0 0.5n
 .control
 run
 write startup.raw
