@@ -145,3 +145,75 @@ whose three attempts are in the design notes. Both stay in signoff/pending; no
 new row came from the crossings. The rail's clock-stop bench was run at four of
 these crossings while the rail was designed (timeout 0.395 to 0.437 us, ramp up to
 0.477 us, stress up to 2.042 V), and is not repeated here.
+
+Mode sequences of the whole circuit
+-----------------------------------
+
+Run by ``make modes`` (``MODE_CORNERS ?= ff_hot``) at commit 9996285, on the
+extracted core, at ff_hot (ff, 125 C, 1.98 V) only, where the stress and the
+junction figures are highest at the sign-off corners. They were not run at the
+other corners. Each bench prints the largest voltage between two terminals of any
+1.8 V device, the largest forward bias of any junction (the tubs included) and the
+largest voltage across any MIM over the whole run, and the output's highest and
+final value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Sequence (bench)
+     - Stress, V (2.2)
+     - Junction, V (0.5)
+     - MIM, V (5.0)
+     - vout max, V
+     - vout end, V
+   * - start-up from 0 V at code 0, 100 uA, 3.5 us (startup_code0)
+     - 2.072
+     - 0.435
+     - 3.867
+     - 4.526
+     - 4.494
+   * - start-up from 0 V at code 31, 100 uA, 3.5 us (startup_code31)
+     - 2.072
+     - 0.435
+     - 4.569
+     - 5.462
+     - 5.449
+   * - en rising 1 us before clk starts, 100 uA (en_early)
+     - 2.071
+     - 0.434
+     - 4.229
+     - 5.009
+     - 4.991
+   * - clk stopped for 5 us at 200 uA, then restarted (clk_stop)
+     - 2.115
+     - 0.441
+     - 4.275
+     - 5.030
+     - 5.004
+   * - load released from 200 uA to 0 in 10 ns (load_release)
+     - 2.072
+     - 0.369
+     - 4.275
+     - 5.042
+     - 5.025
+   * - vdd ramped from 0 to 1.8 V in 10 us with en high (vdd_ramp)
+     - 2.072
+     - 0.415
+     - 4.225
+     - 5.004
+     - 4.985
+
+Every sequence stays within the stress, junction and MIM limits. At code 0 the
+output overshoots its settled 4.494 V by 0.7% in start-up, against the 1.8% the
+design review expected from a single pair of speed-up capacitors (case 8). With
+en early the rail holds vdrv at 0 V until clk runs, and after the 5 us clock stop
+the output, run down to 0 V by the 200 uA load, starts again through the rail's
+ramp.
+
+One earlier state of the design failed here. With the n-wells of the drivers'
+vdrv PMOS on vdd (commit 3db0979), the clock-stop sequence read 2.376 V: with vdrv
+empty, a plate whose driver PMOS is off floated 0.4 V below vss as its top plate
+drooped, against an n-well at 1.98 V. The n-wells went back to vdrv (design notes,
+"Plate drains forward-biased at en low"), which gives the 2.115 V above, and the
+start-up junction row carries that change as its third attempt.
