@@ -212,7 +212,7 @@ the output, run down to 0 V by the 200 uA load, starts again through the rail's
 ramp.
 
 One earlier state of the design failed here. With the n-wells of the drivers'
-vdrv PMOS on vdd (commit 3db0979), the clock-stop sequence read 2.376 V: with vdrv
+vdrv PMOS on vdd (commits 075279f and f58a349), the clock-stop sequence read 2.376 V: with vdrv
 empty, a plate whose driver PMOS is off floated 0.4 V below vss as its top plate
 drooped, against an n-well at 1.98 V. The n-wells went back to vdrv (design notes,
 "Plate drains forward-biased at en low"), which gives the 2.115 V above, and the
