@@ -290,23 +290,35 @@ what was done:
 Results
 -------
 
-The figures below are from ``signoff run signoff/baolift.toml`` in the CI run of
-commit 514eeb0, on the schematic at the four corners.
+The figures below are from ``make check`` at commit c063450, whose
+``signoff run`` simulates the whole-circuit benches on the extracted core at the
+four corners; the README carries its full table.
 
-* Stress: 2.19 V at ff_hot in start-up (the en-low restart included) and 2.17 V in
-  the load step, against 2.2 V. Within the core the top plates of a stage stay
-  within 1.74 V of each other at ff_hot, and the margin is set by the middle nodes
-  of the logic stacks.
-* vdd ring: 7 to 11 mV in start-up and 4 to 8 mV in the load step.
-* Divider tree: 0.59 to 0.94 ns at codes 0, 16 and 31 (0.855 ns at ss_cold,
-  0.94 ns at ss_hot); ratio error -0.15% to +0.05%.
-* Sizing tests: 47 Python tests pass, the thesis's worked examples among them.
-* Latency: 1.73 to 1.96 ns from clk to phase, and 0.76 to 1.26 ns from phase to
-  the bottom plate in the clock generator bench, 3.23 ns at most (ss_cold) against
-  3.5 ns.
-* Junction forward bias: 1.09 to 1.17 V in start-up and 0.54 to 0.62 V in
-  regulation, against the project's 0.5 V rows. Case 12 is still open.
-* Restart: vdrv falls to 6 mV or less within 1 us of en going low, and the
-  start-up bench's restart at 4 us stays within the stress row.
-* Start-up at codes 0 and 31 (case 8) and the crossings of the specification's
-  ranges have not been run yet.
+* Stress (cases 1 and 16): 2.073 V at ff_hot in start-up, the 1 us en-low
+  restart included, and 2.069 V in the load step, so 0.13 V of margin under the
+  2.2 V rows. The comparator, clock gate and rail benches read 2.063, 2.067 and
+  2.033 V against their own 2.1 V rows.
+* Junctions (cases 11, 12 and 14): 0.41 to 0.56 V in start-up, where ss_cold
+  misses the 0.5 V row during the en-low restart (row open, three attempts in
+  doc/attempts), and 0.27 to 0.37 V in the load step. No tub is forward-biased
+  in start-up (largest p-well over deep n-well -0.028 V at ff_hot, read from the
+  same run's waveforms).
+* Returned charge (case 15): the ripple bench prints the charge run back after
+  each pumped phase, 0.006 to 0.031 pC over the corners against about 2 pC
+  before; ripple 32.2 to 57.0 mV, so ripple_stretch is met, and efficiency
+  34.5% at tt against the 45% stretch.
+* Soft start (case 17): 0.39 to 0.42 us, restart 0.35 to 0.37 us, vref dip at en
+  0.39 to 0.53 mV at the pin.
+* Divider (cases 3, 8, 18, 19): settle 0.09 to 0.70 ns into a strobed comparator;
+  ratio -0.145% to +0.058%; tracking -0.32% to +0.35% (row open away from tt).
+* Trim (cases 5 and 24): 0.378% worst after trim; with vref moved by 3% the
+  search goes to code 21 (1.164 V) and 11 (1.236 V) and reads -0.148% to +0.107%.
+* Mismatch (section 3 of the build): comparator offset sigma 1.58 mV over 30
+  samples, divider ratio -0.39% to +0.38% over 30 samples, vdrv sigma 4.7 mV;
+  untrimmed over the ten samples -0.43% to +0.44%.
+* MIM voltage (case 23): 4.39 V in start-up and 4.28 V in the load step at code 16;
+  4.57 V at code 31 (mode run).
+* Rise time: 1.42 to 2.29 us, slowest at ss_cold, against 2.5 us.
+* Sizing tests: 62 Python tests pass, the sizing bound at every supply and trim
+  end among them.
+* CI time (case 26): 137 core-minutes for the whole check on 8 cores.

@@ -29,55 +29,112 @@ edge, and a clock gate advances the pump by one phase only when the output is lo
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, at the four
-corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and
-ff_hot (1.98 V, 125 C). The table is signoff's spec/table.md from
-`signoff run signoff/baolift.toml` in the CI run of commit 514eeb0 on a clean
-clone. That run printed the kickback figures shown (0.011 to 0.015 mV) but read
-them as a unit error; the next commit declares the figure as printed in mV and
-changes nothing else. Rows that are not met are listed, with their reasons, in
-signoff/pending.
+The table is signoff's spec/table.md from `signoff run signoff/baolift.toml` in
+`make check` at commit c063450 on an 8-core machine, at the four corners tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
+(1.98 V, 125 C). The whole run, both configurations with the tests and the
+layout, took 19.6 minutes and 137 core-minutes. Later commits change only the
+documents.
+
+Every whole-circuit bench (startup, loadstep, ripple, supply, untrimmed, trim and
+trim_vref) and the clkgen bench simulate the drawn core, extracted by Magic with
+its fingers merged (`make extract`). The divider, comparator, clock gate, rail and
+phase splitter are not drawn yet and run from their schematics, which is why
+signoff marks every row "on the schematic". The block rows (divider, comparator,
+clock gate and rail) are judged on their own block benches. Rows that are not
+met are listed, with their figures and reasons, in signoff/pending, and the three
+attempts behind plate_edge and junction_forward_startup are in doc/attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output regulates from the mid trim code at 100 uA, typical corner | at least 4.5, at most 5.5 | 4.9894 | V | tt | 4.9894 | 4.9894 | met on the schematic |
-| output regulates from the mid trim code at 100 uA | at least 4.5, at most 5.5 | 4.9641 | V | ff_hot | 4.9641 | 5.0155 | met on the schematic |
-| 0 V to within 2% of the settled output, 100 uA load | at most 2.5 | 2.2329 | us | ss_cold | 1.5515 | 2.2329 | met on the schematic |
-| average output against 5.0 V after trim, loads 0, 100 and 200 uA | at least -2.5, at most 2.5 | 0.3429 | % | ff_hot | -0.0982 | 0.3429 | met on the schematic |
-| average output against 5.0 V at the mid trim code, loads 0, 100 and 200 uA | at least -10, at most 10 | 0.34286 | % | ff_hot | -0.098224 | 0.34286 | met on the schematic |
-| the same, over fixed-seed mismatch samples | at least -10, at most 10 | 0.80097 | % | tt sample 10 | -0.65782 | 0.80097 | met on the schematic |
+| output regulates from the mid trim code at 100 uA, typical corner | at least 4.5, at most 5.5 | 4.9916 | V | tt | 4.9916 | 4.9916 | met on the schematic |
+| output regulates from the mid trim code at 100 uA | at least 4.5, at most 5.5 | 4.9889 | V | ff_hot | 4.9889 | 4.999 | met on the schematic |
+| 0 V to within 2% of the settled output, 100 uA load | at most 2.5 | 2.2924 | us | ss_cold | 1.4215 | 2.2924 | met on the schematic |
+| average output against 5.0 V after trim, loads 0, 100 and 200 uA | at least -2.5, at most 2.5 | 0.3783 | % | ff_hot | -0.0984 | 0.3783 | met on the schematic |
+| average output against 5.0 V at the mid trim code, loads 0, 100 and 200 uA | at least -10, at most 10 | 0.36074 | % | ff_hot | -0.097325 | 0.36074 | met on the schematic |
+| the same, over fixed-seed mismatch samples | at least -10, at most 10 | 0.44232 | % | tt sample 7 | -0.43357 | 0.44232 | met on the schematic |
 | model: each mismatch sample trimmed by the production procedure | at least -1, at most 1 |  | % |  |  |  | not measured |
-| peak-to-peak output ripple at 200 uA | at most 120 | 69.239 | mV | ff_hot | 52.07 | 69.239 | met on the schematic |
-| stretch goal for the ripple at 200 uA | at most 60 | 69.239 | mV | ff_hot | 52.07 | 69.239 | missed on the schematic (stretch) |
-| output disturbance for a 0 to 200 uA load step in 10 ns | at most 250 | 62.72 | mV | tt | 54.215 | 62.72 | met on the schematic |
-| largest voltage between any two terminals of a 1.8 V device during start-up | at most 2.2 | 2.19 | V | ff_hot | 1.8054 | 2.19 | met on the schematic |
-| largest voltage between any two terminals of a 1.8 V device during the load step | at most 2.2 | 2.1749 | V | ff_hot | 1.8135 | 2.1749 | met on the schematic |
-| phase margin of the driver-rail regulator at its lightest and heaviest load | at least 45 | 53.399 | deg | ff_hot | 53.399 | 83.006 | met on the schematic |
-| average supply current at 100 uA load | at most 1.4 | 0.95703 | mA | tt | 0.95703 | 0.95703 | met on the schematic |
-| stretch goal: output power over supply power at 200 uA | at least 45 | 32.987 | % | tt | 32.987 | 32.987 | missed on the schematic (stretch) |
+| peak-to-peak output ripple at 200 uA | at most 120 | 56.993 | mV | ff_hot | 32.17 | 56.993 | met on the schematic |
+| stretch goal for the ripple at 200 uA | at most 60 | 56.993 | mV | ff_hot | 32.17 | 56.993 | met on the schematic (stretch) |
+| output disturbance for a 0 to 200 uA load step in 10 ns | at most 250 | 48.56 | mV | ff_hot | 35.213 | 48.56 | met on the schematic |
+| largest voltage between any two terminals of a 1.8 V device during start-up | at most 2.2 | 2.0733 | V | ff_hot | 1.7378 | 2.0733 | met on the schematic |
+| largest voltage between any two terminals of a 1.8 V device during the load step | at most 2.2 | 2.0694 | V | ff_hot | 1.7193 | 2.0694 | met on the schematic |
+| phase margin of the driver-rail regulator at its lightest and heaviest load | at least 45 | 57.278 | deg | ss_hot | 57.278 | 78.752 | met on the schematic |
+| average supply current at 100 uA load | at most 1.4 | 0.94551 | mA | tt | 0.94551 | 0.94551 | met on the schematic |
+| stretch goal: output power over supply power at 200 uA | at least 45 | 34.492 | % | tt | 34.492 | 34.492 | missed on the schematic (stretch) |
 | model against transistors: regulated output at loads 0, 100 and 200 uA | at least -2, at most 2 |  | % |  |  |  | not measured |
 | self-checking bench of the control logic | at most 0 |  |  |  |  |  | not measured |
 | outputs that are unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| vdd ring at the macro through 0.5 Ohm and 1 nH during start-up | at most 0.1 | 0.011457 | V | ff_hot | 0.0073397 | 0.011457 | met on the schematic |
-| vdd ring at the macro through 0.5 Ohm and 1 nH during the load step | at most 0.1 | 0.0080219 | V | ff_hot | 0.0044881 | 0.0080219 | met on the schematic |
-| largest forward bias of any well junction of a 1.8 V device during start-up | at most 0.5 | 1.1719 | V | tt | 1.0877 | 1.1719 | missed on the schematic |
-| largest forward bias of any well junction of a 1.8 V device during the load step | at most 0.5 | 0.61889 | V | ff_hot | 0.53931 | 0.61889 | missed on the schematic |
-| tap tree output within 1 mV of a 10 mV tap step, codes 0, 16 and 31 | at most 1 | 0.94 | ns | ss_hot | 0.585 | 0.94 | met on the schematic |
-| tap ratio against its ideal, within half a code step, codes 0, 16 and 31 | at least -0.3125, at most 0.3125 | -0.14823 | % | ff_hot | -0.14823 | 0.05366 | met on the schematic |
-| strobe to done with 0.1 mV of overdrive | at most 1.5 | 1.1091 | ns | ss_cold | 0.48754 | 1.1091 | met on the schematic |
+| vdd ring at the macro through 0.5 Ohm and 1 nH during start-up | at most 0.1 | 0.0076812 | V | ff_hot | 0.005102 | 0.0076812 | met on the schematic |
+| vdd ring at the macro through 0.5 Ohm and 1 nH during the load step | at most 0.1 | 0.0051019 | V | ff_hot | 0.0031771 | 0.0051019 | met on the schematic |
+| largest forward bias of any well junction of a 1.8 V device during start-up | at most 0.5 | 0.55929 | V | ss_cold | 0.41312 | 0.55929 | missed on the schematic |
+| largest forward bias of any well junction of a 1.8 V device during the load step | at most 0.5 | 0.37427 | V | ff_hot | 0.26997 | 0.37427 | met on the schematic |
+| largest voltage across any MIM capacitor during start-up | at most 5 | 4.3932 | V | ff_hot | 4.1384 | 4.3932 | met on the schematic |
+| largest voltage across any MIM capacitor during the load step | at most 5 | 4.2844 | V | ff_hot | 4.1549 | 4.2844 | met on the schematic |
+| dip of the reference pin, behind 10 kOhm, in the first microsecond after en rises | at most 1 | 0.53164 | mV | ff_hot | 0.39422 | 0.53164 | met on the schematic |
+| tester reading at 100 uA after the search, with vref at 1.2 V minus and plus 3% | at least -0.5, at most 0.5 | -0.1483 | % | tt vref=1.236 | -0.1483 | 0.1073 | met on the schematic |
+| tap tree output within 1 mV of a 10 mV tap step, codes 0, 16 and 31 | at most 1 | 0.7 | ns | ff_hot | 0.09 | 0.7 | met on the schematic |
+| tap ratio against its ideal, within half a code step, codes 0, 16 and 31 | at least -0.3125, at most 0.3125 | -0.14536 | % | ff_hot | -0.14536 | 0.057762 | met on the schematic |
+| strobe to done with 0.1 mV of overdrive | at most 1.5 | 1.0565 | ns | ss_hot | 0.58008 | 1.0565 | met on the schematic |
 | wrong decisions at 0.1 mV of overdrive, either sign | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| kickback at the divider tap | at most 1 | 0.015384 | mV | ff_hot | 0.010691 | 0.015384 | met on the schematic (see above) |
-| clk edge to phase edge with done 1.5 ns after the edge | at most 2.2 | 1.9639 | ns | ss_cold | 1.7261 | 1.9639 | met on the schematic |
+| kickback at the divider tap | at most 1 | 0.009073 | mV | ss_hot | 0.0079699 | 0.009073 | met on the schematic |
+| clk edge to phase edge with done 1.5 ns after the edge | at most 2.2 | 2.0045 | ns | ss_cold | 1.7664 | 2.0045 | met on the schematic |
 | phase toggles that are not due, late done and en low included, and missing ones | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| non-overlap between the two driver phases | at least 0.2, at most 0.6 | 0.5528 | ns | ss_cold | 0.31929 | 0.5528 | met on the schematic |
-| bottom-plate edge, 10 to 90%, in the running pump | at least 0.3, at most 0.8 | 0.046768 | ns | tt | 0.046768 | 0.56459 | missed on the schematic |
-| vdrv droop for each driver edge | at most 60 | 17.659 | mV | ss_hot | 17.189 | 17.659 | met on the schematic |
-| highest vdrv after its ramp, load drops included | at most 1.5 | 1.4638 | V | ss_hot | 1.4462 | 1.4638 | met on the schematic |
-| vdrv at the end of 1 us with en low, so that a restart begins from 0 V | at most 0.1 | 0.0057682 | V | ff_hot | -1.1538e-08 | 0.0057682 | met on the schematic |
-| vdrv soft-start ramp, 10 to 90% | at least 0.3, at most 0.5 | 0.55098 | us | ff_hot | 0.26625 | 0.55098 | missed on the schematic |
+| rising bottom plate ahead of the falling one at the 50% crossings | at least 0, at most 0.2 | 0.04742 | ns | ss_cold | 0.04742 | 0.13918 | met on the schematic |
+| bottom-plate edge, 10 to 90%, in the running pump | at least 0.3, at most 0.8 | 0.05689 | ns | ff_hot | 0.05689 | 0.54694 | missed on the schematic |
+| vdrv droop for each driver edge | at most 60 | 16.605 | mV | ss_hot | 16.246 | 16.605 | met on the schematic |
+| highest vdrv after its ramp, load drops included | at most 1.5 | 1.4045 | V | ss_hot | 1.3858 | 1.4045 | met on the schematic |
+| vdrv at the end of 1 us with en low, so that a restart begins from 0 V | at most 0.1 | 0.0071759 | V | ff_hot | -4.1479e-09 | 0.0071759 | met on the schematic |
+| vdrv soft-start ramp, 10 to 90% | at least 0.3, at most 0.5 | 0.4168 | us | ss_cold | 0.39184 | 0.4168 | met on the schematic |
+| largest voltage between any two terminals of a comparator device on its block bench | at most 2.1 | 2.0631 | V | ff_hot | 1.7067 | 2.0631 | met on the schematic |
+| largest voltage between any two terminals of a clock gate device on its block bench | at most 2.1 | 2.0667 | V | ff_hot | 1.7126 | 2.0667 | met on the schematic |
+| tap 285 ns after a 0.5 V output step against its settled step, codes 0, 16 and 31 | at least -0.1, at most 0.1 | 0.35304 | % | ff_hot | -0.32191 | 0.35304 | missed on the schematic |
+| input-referred offset of the comparator, sigma over fixed-seed mismatch samples | at most 3 | 1.5775 | mV | tt, sigma of 30 samples | 1.5775 | 1.5775 | met on the schematic |
+| tap ratio against its ideal over fixed-seed mismatch samples, codes 0, 16 and 31 | at least -1, at most 1 | -0.39438 | % | tt sample 13 | -0.39438 | 0.38453 | met on the schematic |
+| settled vdrv with no load | at least 1.3347, at most 1.3753 | 1.3609 | V | ff_hot | 1.3497 | 1.3609 | met on the schematic |
+| settled vdrv under 10 pC packets at every clock edge | at least 1.3347, at most 1.3753 | 1.3669 | V | ff_hot | 1.3543 | 1.3669 | met on the schematic |
+| settled vdrv with no load, fixed-seed mismatch samples | at least 1.3347, at most 1.3753 | 1.3659 | V | tt sample 7 | 1.3465 | 1.3659 | met on the schematic |
+| standard deviation of the settled vdrv over the mismatch samples | at most 0.0068 | 0.0047449 | V | tt, sigma of 30 samples | 0.0047449 | 0.0047449 | met on the schematic |
+| highest vdrv while en is high and the clock has not started | at most 0.1 | 0.0072234 | V | ff_hot | 5.2009e-06 | 0.0072234 | met on the schematic |
+| last clock edge to the start of vdrv's discharge, clock stopped low and high | at least 0.3, at most 0.6 | 0.36238 | us | ss_cold | 0.36238 | 0.48497 | met on the schematic |
+| vdrv 1 us after the clock stops with en high | at most 0.1 | 0.0064406 | V | ff_hot | -1.2355e-08 | 0.0064406 | met on the schematic |
+| vdrv ramp, 10 to 90%, when the clock restarts | at least 0.3, at most 0.5 | 0.34576 | us | ss_hot | 0.34576 | 0.37442 | met on the schematic |
+| largest departure of the vref pin (through 10 kOhm) after en rises | at most 1 | 0.576 | mV | ff_hot | 0.414 | 0.576 | met on the schematic |
+| largest voltage between two terminals of any rail device through en, ramp, clock stops and restart | at most 2.1 | 2.0332 | V | ff_hot | 1.6669 | 2.0332 | met on the schematic |
+
+The drawn core alone (`signoff run signoff/baolift_core.toml`, the same run)
+passes DRC, LVS and extraction on 50,626 um2 (538 by 94 um), with the planted
+layout fault caught by LVS:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| open-loop core output at 200 uA, pumping every phase at 50 MHz from the lowest regulated driver rail | at least 5.125 | 5.3708 | V | ss_hot | 5.3708 | 5.8743 | met |
+
+![Pump core layout](doc/baolift_core_layout.png)
+
+The same circuit at the crossings of the supply, temperature and passive ranges,
+and in the mode sequences (start-up at codes 0 and 31, en before clk, a 5 us clock
+stop at 200 uA, a 200 to 0 uA release and a 10 us vdd ramp), is recorded in
+doc/crossings.rst.
+
+### Supply current
+
+Measured at tt with a 100 uA load (supply bench, same run), against the budget's
+lines from the block benches:
+
+| Line | Current | From |
+|---|---|---|
+| comparator | 34 uA | comparator bench, idd_ua |
+| clock gate | 34 uA | clkgate bench, idd_ua |
+| driver rail, no load (bias, 15 uA divider, 25 uA minimum load) | 79 uA | rail_load bench, quiet supply |
+| pump, drivers and phase splitter, for 120 uA out of vout | 798 uA | the rest |
+| whole macro | 946 uA | supply bench, idd_ma |
+
+The 120 uA out of vout is the 100 uA load, the divider's 5 uA and the 15 uA
+minimum load that keeps a zero-load limit cycle near 0.2 us.
 
 ## Ports
 
@@ -112,8 +169,8 @@ chapter 4.
 
 ## Getting started
 
-The project needs ngspice 45, Python 3.11 with NumPy and pytest, GNU make, the
-SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's
+The project needs ngspice 45, Python 3.11 with NumPy and pytest, GNU make, Magic,
+Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's
 sign-off tool. Only a verdict of SIGNOFF PASS on the last line of `signoff run`
 is signed off. SIGNOFF OPEN means that every failure is on the list in
 signoff/pending.
@@ -127,7 +184,11 @@ configuration in signoff/):
 
     make check
 
-A whole check takes about an hour on 8 cores. The list of rows that are not met
+A whole check takes about 20 minutes and 140 core-minutes on 8 cores. The
+core layout is drawn by `make layout` (Magic, build/layout/baolift_core.gds) and
+extracted with its fingers merged by `make extract`; `make layout-plot` redraws
+doc/baolift_core_layout.png. `make crossings` and `make modes` run the crossing
+corners and mode sequences of doc/crossings.rst, outside CI. The list of rows that are not met
 yet, with their measured figures, is signoff/pending. The design review is in
 doc/design_review.rst and the design failures met so far are in
 doc/design_notes.rst.
