@@ -4,6 +4,7 @@ import os
 import sys
 
 from baolift import waveform
+from baolift.measure import run_post
 from baolift.waveform import WaveformError
 
 # Every block bench names its block under test xdut
@@ -35,14 +36,7 @@ def main(argv=None):
     if len(argv) != 1:
         print("usage: python3 -m baolift.blockmeasure BENCH", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    os.environ.setdefault("ROOT", os.getcwd())
-    try:
-        stress(folder, argv[0])
-    except WaveformError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post(lambda folder: stress(folder, argv[0]))
 
 
 if __name__ == "__main__":

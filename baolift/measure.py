@@ -13,7 +13,7 @@ TARGET_V = 5.0
 # Bench timing in microseconds, matching the decks in benches/
 TIMING = {
     "startup": {"en": 0.02, "settled": (2.5, 3.0), "vref": (0.02, 1.0)},
-    "loadstep": {"before": (0.5, 0.8), "step": 0.8, "after": (0.8, 1.3), "stress": (0.1, 1.3)},
+    "loadstep": {"before": (0.5, 0.8), "after": (0.8, 1.3), "stress": (0.1, 1.3)},
     "ripple": {"window": (0.5, 0.8), "returned": 5.0e-3},
     "supply": {"window": (0.5, 0.8)},
     "untrimmed": {"windows": ((0.5, 1.3), (1.45, 1.65), (1.8, 2.0))},
@@ -150,12 +150,10 @@ def ripple(waves, netlist):
 
 
 def supply(waves, netlist):
-    time = wave(waves, "time")
     emit("idd_ma", cycle_average(waves, supply_current(waves), TIMING["supply"]["window"]) * 1e3)
 
 
 def untrimmed(waves, netlist):
-    time = wave(waves, "time")
     vout = wave(waves, "vout")
     for window in TIMING["untrimmed"]["windows"]:
         average = cycle_average(waves, vout, window)
@@ -175,21 +173,30 @@ BENCHES = {"startup": startup, "loadstep": loadstep, "ripple": ripple,
            "supply": supply, "untrimmed": untrimmed, "mode": mode}
 
 
+def run_post(measure):
+    # Work in the bench's own folder, and fail with no figure on a measurement error
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    os.environ.setdefault("ROOT", os.getcwd())
+    try:
+        measure(folder)
+    except WaveformError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m baolift.measure {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     bench = argv[0]
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    os.environ.setdefault("ROOT", os.getcwd())
-    try:
+
+    def measure(folder):
         waves = waveform.read_raw(os.path.join(folder, bench + ".raw"))
         BENCHES[bench](waves, os.path.join(folder, "run.sp"))
-    except WaveformError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return run_post(measure)
 
 
 if __name__ == "__main__":

@@ -299,3 +299,41 @@ it must. A 330 kOhm res_xhigh_po from vout to vss adds 15 uA of minimum load, an
 the cycle at tt is now 0.2 us, so the 0 uA window of the untrimmed and trim benches
 is 0.8 us. The load-step bench's baseline before the step stays a plain average
 over 0.3 us.
+
+Plate lead lost through the drawn core
+--------------------------------------
+
+On the schematic core the rising plate led the falling one by 16 to 61 ps, but on
+the drawn core, with the drivers at the tile edges and their wiring extracted, the
+lead went to -86 ps at ss_cold and -34 ps at ss_hot (clkgen bench), so the falling
+plate moved first again. The phase splitter's output buffers now pull up through
+12 um and down through 4 um, which gives 0.05 to 0.14 ns of lead at the four
+corners and the five crossings.
+
+Falling edge measured on the rising plate's dip
+-----------------------------------------------
+
+The clkgen bench took the falling plate edge from the first 90% crossing after
+85 ns. A rising plate jumps to about 1.24 V while its top plate floats and then
+dips under 90% of vdrv when the refill switch loads it, so the measure caught that
+dip and read about 10 ns at three crossings. The fall is now taken after 95 ns.
+
+Trapezoidal integration tried again
+-----------------------------------
+
+To save CPU, the start-up and ripple benches were run at tt with trapezoidal
+integration (schematic core). The ripple run took 66 s against 113 s with Gear and
+read the same ripple and efficiency, but the returned charge rose from 0.03 to
+0.75 pC and the start-up stress read 9.26 V from ringing on floating nodes, so
+every bench stays on Gear. A looser reltol of 2e-3 moved the untrimmed figures by
+0.17 to 0.18%, so the default tolerance stays too.
+
+More layout slips
+-----------------
+
+When the well-bias switches were added, two MIM units a branch lost their top
+plate (LVS found 16 capacitors against 8) because the moved link left the cap bar
+short of the inner column, and the 0.30 um metal2 straps on the well ties did not
+enclose their via1 (m2.5); the bar now reaches the inner column and the straps are
+0.32 um. The core bench started above the new core's settled output, so its
+figure came from above at tt and ss_hot; it now starts below.
