@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: startup sizing test signoff check crossings modes layout layout-plot extract
+.PHONY: startup sizing test signoff check crossings modes layout layout-plot extract logic
 
 # Start-up of the whole circuit at typical
 startup:
@@ -31,6 +31,13 @@ extract: layout
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_core.py
 
+# Control logic through the stock flow, then its gate-level netlist
+# (build/ctrl/baolift_ctrl.spice, generated)
+logic:
+	bash flow/run.sh build/flow
+	$(PYTHON) -m baolift.gatelevel rtl/baolift_ctrl.sv \
+		build/flow/results/sky130hd/baolift_ctrl/base/final_cells.v build/ctrl/baolift_ctrl.spice
+
 # Python tests
 test:
 	$(PYTHON) -m pytest -v tests
@@ -43,7 +50,7 @@ signoff:
 		tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 	done
 
-check: sizing test extract signoff
+check: sizing test extract logic signoff
 
 # Block benches at the crossings of the ranges, outside CI
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_rc_high ss_hot_rc_high ff_hot_rc_low
