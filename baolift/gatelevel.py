@@ -2,10 +2,13 @@
 
 import os
 import re
+import subprocess
 import sys
 from dataclasses import dataclass, field
 
 KIT_CELLS = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+KIT_LAYOUTS = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "mag")
+MAGIC_RC = os.path.join("sky130A", "libs.tech", "magic", "sky130A.magicrc")
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 SUPPLY_PORTS = ("vdd", "vss")
 
@@ -34,7 +37,8 @@ class Subcircuit:
 
     @property
     def devices(self):
-        return [line for line in self.lines if line[:1].isalpha()]
+        # Elements other than the extracted capacitors
+        return [line for line in self.lines if line[:1].isalpha() and line[:1].lower() != "c"]
 
     @property
     def transistors(self):
@@ -269,7 +273,7 @@ def resolve_aliases(module):
     return find
 
 
-def convert(module, cells, ports, source):
+def convert(module, cells, ports, source, library_source="the kit's SPICE"):
     if sorted(module.ports) != sorted(ports):
         raise GateLevelError(f"the netlist's ports {module.ports} are not the RTL's {ports}")
     if any(port.lower() in SUPPLY_PORTS for port in ports):
@@ -337,7 +341,7 @@ def convert(module, cells, ports, source):
         "",
         f".subckt {module.name} {' '.join(ports)} {' '.join(SUPPLY_PORTS)}",
     ]
-    library = ["", "* sky130_fd_sc_hd cells used above, copied from the kit's SPICE"]
+    library = ["", f"* sky130_fd_sc_hd cells used above, from {library_source}"]
     for name in sorted(used_cells):
         cell = cells[name]
         library.append(f".subckt {name} {' '.join(cell.ports)}")
@@ -348,17 +352,61 @@ def convert(module, cells, ports, source):
     return text, summary
 
 
+def used_cells(module):
+    return sorted({instance.cell for instance in module.instances})
+
+
+def extract_cells(names, folder, pdk_root):
+    """Extract each named cell from the kit's layout with Magic, devices and capacitance
+
+    The kit's SPICE of the cells has no junction areas and no wiring, so the middle node
+    of a stack has no capacitance and a gate edge kicks it far past the rails."""
+    os.makedirs(folder, exist_ok=True)
+    script = [f"addpath {os.path.join(pdk_root, KIT_LAYOUTS)}", "extract do local"]
+    for name in names:
+        if not re.fullmatch(r"sky130_fd_sc_hd__[a-z0-9_]+", name):
+            raise GateLevelError(f"cell {name} is not a sky130_fd_sc_hd cell")
+        script += [f"load {name} -silent", "select top cell", "extract all", "ext2spice lvs",
+                   "ext2spice cthresh 0", f"ext2spice -o {name}.spice"]
+    script.append("quit -noprompt")
+    with open(os.path.join(folder, "extract.tcl"), "w") as handle:
+        handle.write("\n".join(script) + "\n")
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", os.path.join(pdk_root, MAGIC_RC),
+               "extract.tcl"]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    with open(os.path.join(folder, "extract.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise GateLevelError(f"magic exited with {result.returncode}, see {folder}/extract.log")
+    texts = []
+    for name in names:
+        path = os.path.join(folder, name + ".spice")
+        if not os.path.isfile(path):
+            raise GateLevelError(f"magic wrote no netlist for {name}, see {folder}/extract.log")
+        texts.append(open(path).read())
+    cells = read_cell_library("\n".join(texts))
+    missing = [name for name in names if name not in cells]
+    if missing:
+        raise GateLevelError(f"the extraction of {missing[0]} holds no such subcircuit")
+    return cells
+
+
 def main(arguments):
     if len(arguments) != 3:
         print("usage: python3 -m baolift.gatelevel RTL NETLIST.v OUT.spice", file=sys.stderr)
         return 2
     rtl_path, verilog_path, out_path = arguments
-    library_path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    folder = os.path.join(os.path.dirname(os.path.abspath(out_path)), "cells")
     try:
         module = parse_verilog(open(verilog_path).read())
         ports = rtl_ports(open(rtl_path).read(), module.name)
-        cells = read_cell_library(open(library_path).read())
-        text, summary = convert(module, cells, ports, verilog_path)
+        print(f"gatelevel: extracting {len(used_cells(module))} kit cells with Magic in {folder}")
+        cells = extract_cells(used_cells(module), folder, pdk_root)
+        text, summary = convert(module, cells, ports, verilog_path,
+                                "Magic's extraction of the kit's layout, with junction areas "
+                                "and wiring capacitance")
     except (OSError, GateLevelError) as error:
         print(f"gatelevel: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,7 @@ TARGET_V = 5.0
 
 # Bench timing in microseconds, matching the decks in benches/
 TIMING = {
-    "startup": {"en": 0.02, "settled": (2.5, 3.0), "vref": (0.02, 1.0)},
+    "startup": {"en": 0.02, "settled": (2.5, 3.0), "vref": (0.02, 1.0), "en_low": (3.01, 4.0)},
     "loadstep": {"before": (0.5, 0.8), "after": (0.8, 1.3), "stress": (0.1, 1.3)},
     "ripple": {"window": (0.5, 0.8), "returned": 5.0e-3},
     "supply": {"window": (0.5, 0.8)},
@@ -98,6 +98,17 @@ def startup(waves, netlist):
     first = (time <= stop)
     rise = waveform.rise_time(time[first], vout[first], timing["en"] * MICRO, settled)
     emit("rise_time_us", rise / MICRO)
+
+    # Ready rises at the first down decision, so the output must already be in its band
+    level = phase_level(waves)
+    ready = wave(waves, "ready")
+    raised = waveform.first_rise(time, ready, level, timing["en"] * MICRO, stop)
+    emit("ready_us", (raised - timing["en"] * MICRO) / MICRO)
+    at_ready = float(np.interp(raised, time, vout))
+    emit("ready_error_pct", 100.0 * (at_ready - settled) / settled)
+    low_start, low_stop = window_of(timing["en_low"])
+    mask = (time >= low_start) & (time <= low_stop)
+    emit("ready_en_low_v", float(np.max(ready[mask])))
 
     # Stress and ring cover both starts, the restart included
     end = float(time[-1])

@@ -419,6 +419,15 @@ def crossings(time, value, level, direction=0):
     return time[change] + fraction * (time[change + 1] - time[change])
 
 
+def first_rise(time, value, level, start, stop):
+    """The first rising crossing of level between start and stop"""
+    rises = crossings(time, value, level, direction=1)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) == 0:
+        raise WaveformError(f"no rise through {level} between {start} and {stop}")
+    return float(rises[0])
+
+
 def cycle_window(time, phase, level, start, stop, cycles=1):
     """The span between the first and last pumped phase inside start to stop"""
     toggles = crossings(time, phase, level)

@@ -23,7 +23,10 @@ rtrim2 0 trim2 200
 rtrim1 0 trim1 200
 rtrim0 0 trim0 200
 
-xdut vdd 0 clk vref en trim4 trim3 trim2 trim1 trim0 vout baolift
+xdut vdd 0 clk vref en trim4 trim3 trim2 trim1 trim0 vout ready baolift
+
+* Ready flag into the chip's logic
+cready ready 0 5f
 
 * Load: 100 pF and 100 uA, the sink fading to zero below 0.3 V
 cload vout 0 100p

@@ -1,9 +1,12 @@
 * Baolift top level
 
-.subckt baolift vdd vss clk vref en trim4 trim3 trim2 trim1 trim0 vout
+.subckt baolift vdd vss clk vref en trim4 trim3 trim2 trim1 trim0 vout ready
+
+* Enable synchroniser and ready flag, the flow's gate-level netlist
+xctrl clk en up run ready vdd vss baolift_ctrl
 
 * Regulation loop
-xgate clk en up done strobe phase vdd vss baolift_clkgate
+xgate clk run up done strobe phase vdd vss baolift_clkgate
 xcmp tap vref strobe up done vdd vss baolift_comparator
 xdiv vout trim4 trim3 trim2 trim1 trim0 tap vdd vss baolift_divider
 
@@ -18,4 +21,5 @@ cw_strobe strobe vss 10f
 cw_phase phase vss 10f
 cw_up up vss 5f
 cw_done done vss 5f
+cw_run run vss 5f
 .ends baolift

@@ -142,3 +142,24 @@ def test_empty_cell_with_connections():
                " sky130_fd_sc_hd__fill_1 f1 (.VGND(y));\nendmodule\n")
     with pytest.raises(GateLevelError):
         convert_small(verilog)
+
+
+def test_extracted_cell_has_junctions_and_capacitance(tmp_path):
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    cells = gatelevel.extract_cells(["sky130_fd_sc_hd__nand2_1"], str(tmp_path), pdk_root)
+    cell = cells["sky130_fd_sc_hd__nand2_1"]
+    assert cell.ports == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert len(cell.transistors) == 4
+    assert all("ad=" in line and "ps=" in line for line in cell.transistors)
+    assert any(line.lower().startswith("c") for line in cell.lines)
+    assert len(cell.devices) == 4
+
+
+def test_extract_refuses_other_names(tmp_path):
+    with pytest.raises(GateLevelError):
+        gatelevel.extract_cells(["nokit__inv_1"], str(tmp_path), "/opt/pdk")
+
+
+def test_extract_missing_layout(tmp_path):
+    with pytest.raises(GateLevelError):
+        gatelevel.extract_cells(["sky130_fd_sc_hd__nosuch_1"], str(tmp_path), "/opt/pdk")

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from baolift.waveform import (Device, Junction, WaveformError, crossings, cycle_average,
-                              device_stress, junction_forward_bias, mim_voltage,
+                              device_stress, first_rise, junction_forward_bias, mim_voltage,
                               netlist_devices, read_netlist, read_raw, returned_charge,
                               rise_time, ripple, settled_average, step_disturbance,
                               tub_junctions)
@@ -321,3 +321,17 @@ def test_crossings_by_direction():
     assert len(crossings(time, value, 0.5, 1)) == 2
     assert len(crossings(time, value, 0.5, -1)) == 2
     assert len(crossings(time, value, 0.5)) == 4
+
+
+def test_first_rise_skips_falls_and_earlier_rises():
+    # A ramp up, down and up again: rises through 0.9 at 0.9 and 2.9
+    time = np.linspace(0, 4, 4001)
+    value = np.interp(time, [0, 1.8, 2, 3.8, 4], [0, 1.8, 0, 1.8, 1.8])
+    assert first_rise(time, value, 0.9, 0.0, 4.0) == pytest.approx(0.9, abs=1e-3)
+    assert first_rise(time, value, 0.9, 1.0, 4.0) == pytest.approx(2.9, abs=1e-3)
+
+
+def test_first_rise_missing():
+    time = np.linspace(0, 1, 101)
+    with pytest.raises(WaveformError):
+        first_rise(time, 1.0 - time, 0.5, 0.0, 1.0)
