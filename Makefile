@@ -7,7 +7,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: startup sizing test signoff check crossings modes layout layout-plot extract
+.PHONY: startup sizing test signoff check crossings modes layout layout-plot extract \
+	model-records trim-records
 
 # Start-up of the whole circuit at typical
 startup:
@@ -68,3 +69,22 @@ modes:
 			> build/crossings/$$bench.$$corner.log 2>&1; \
 		grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# Long records on the model, outside CI: the model bench at every corner, two at a time,
+# then 1 ms of ripple with comparator noise at 0, 100 and 200 uA from each run's parameters
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+model-records:
+	@mkdir -p build/model
+	@printf '%s\n' $(MODEL_CORNERS) | xargs -P 2 -I CORNER sh -c '\
+		echo "signoff sim signoff/baolift.toml model --corner CORNER --samples 0 -j 1 --out build/model/CORNER"; \
+		signoff sim signoff/baolift.toml model --corner CORNER --samples 0 -j 1 --out build/model/CORNER \
+			> build/model/CORNER.log 2>&1; \
+		grep "^model CORNER:" build/model/CORNER.log'
+	$(PYTHON) -m baolift.records ripple $(MODEL_CORNERS)
+
+# Trim yield over 1000 model parts drawn from the sigmas of the trim_yield bench's 30 samples
+trim-records:
+	@mkdir -p build/model
+	signoff sim signoff/baolift.toml trim_yield --corner tt --samples 30 -j 2 --out build/model/trim \
+		> build/model/trim.log 2>&1; grep "^trim_yield\|^row " build/model/trim.log
+	$(PYTHON) -m baolift.records trim build/model/trim

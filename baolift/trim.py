@@ -18,7 +18,7 @@ def _reading(read, code):
     return value
 
 
-def search(read, bits=5, target=5.0):
+def search(read, bits=5, target=5.0, least_step=None):
     readings = []
     taken = {}
 
@@ -40,4 +40,24 @@ def search(read, bits=5, target=5.0):
             readings.append((candidate, value))
             taken[candidate] = value
     best = min(neighbours, key=lambda candidate: (abs(taken[candidate] - target), candidate))
+
+    # Refuse a part whose reading does not follow the code, such as an open trim pin
+    if least_step is not None:
+        codes = [code for code, _ in readings]
+        values = [value for _, value in readings]
+        slope = _slope(codes, values)
+        if slope < least_step:
+            raise TrimError(f"the reading moves {slope * 1e3:.3f} mV a code, less than "
+                            f"{least_step * 1e3:.3f} mV")
     return best, readings
+
+
+def _slope(codes, values):
+    # Least-squares slope of the readings against their codes
+    mean_code = sum(codes) / len(codes)
+    mean_value = sum(values) / len(values)
+    spread = sum((code - mean_code) ** 2 for code in codes)
+    if spread == 0:
+        return 0.0
+    return sum((code - mean_code) * (value - mean_value)
+               for code, value in zip(codes, values)) / spread

@@ -103,3 +103,48 @@ def test_bad_final_reading_fails():
 
     with pytest.raises(TrimError):
         search(read)
+
+
+def test_flat_part_fails():
+    # Every code reads the same, as with an open trim bus
+    with pytest.raises(TrimError):
+        search(lambda code: 5.01, least_step=STEP / 4)
+
+
+def test_weak_trim_fails():
+    # A fifth of the code step is below the quarter that the tester requires
+    with pytest.raises(TrimError):
+        search(lambda code: 4.9 + STEP / 5 * code, least_step=STEP / 4)
+
+
+def test_linear_part_passes_step_check():
+    read, calls = linear_part(0.004)
+    code, readings = search(read, least_step=STEP / 4)
+    assert code == 16
+    check_count(readings, calls)
+
+
+def test_crossed_bits_land_within_a_step_and_a_half():
+    # With bits 1 and 2 crossed, code 13 taps 11 and so on. The part still rises with the
+    # code, and the last comparison of neighbours keeps the search within 1.5 steps.
+    def read(code):
+        crossed = code & ~0b110 | (code & 0b10) << 1 | (code & 0b100) >> 1
+        return 4.5 + STEP * crossed + 0.11
+
+    code, readings = search(read, least_step=STEP / 4)
+    print("readings", readings)
+    assert code == 13
+    assert read(code) - 5.0 == pytest.approx(-1.48 * STEP, abs=0.01 * STEP)
+
+
+def test_inverted_bit_lands_far_off():
+    # With bit 2 inverted, code 16 taps 20 and reads 4 steps high, and code 15 taps 11,
+    # 4.7 steps low. The search climbs to 15 and keeps 16, 135 mV high.
+    def read(code):
+        return 4.5 + STEP * (code ^ 0b100) + 0.01
+
+    code, readings = search(read, least_step=STEP / 4)
+    print("readings", readings)
+    assert [trial for trial, _ in readings] == [16, 8, 12, 14, 15]
+    assert code == 16
+    assert read(code) - 5.0 == pytest.approx(0.135, abs=1e-9)
