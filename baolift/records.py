@@ -68,7 +68,7 @@ def histogram_png(path, title, runs):
     for label, values in runs:
         axes.hist(values * 1e3, bins=HISTOGRAM_BINS, histtype="step", density=True, label=label)
     axes.set_xlabel("vout (mV above 5 V)")
-    axes.set_ylabel("density")
+    axes.set_ylabel("share of the time per mV")
     axes.set_title(title)
     axes.legend()
     figure.tight_layout()
