@@ -100,13 +100,20 @@ def ripple(corners):
             run = model.simulate(part, code, load, edges, part.threshold(code), rng)
             values = run.window(settle, settle + RIPPLE_S)
             average = run.average(settle, settle + RIPPLE_S)
+
+            # Run the same part without noise for comparison
+            quiet_part = Part(part.pump, Comparator(part.comparator.offset_v, 0.0), part.divider)
+            quiet = model.simulate(quiet_part, code, load, edges, part.threshold(code))
             rows.append({"corner": corner, "load_ua": load * 1e6, "average_v": average,
                          "ripple_mv": float(values.max() - values.min()) * 1e3,
                          "sigma_mv": float(values.std()) * 1e3,
-                         "noise_uv": part.comparator.noise_v * 1e6})
+                         "noise_uv": part.comparator.noise_v * 1e6,
+                         "quiet_average_v": quiet.average(settle, settle + RIPPLE_S),
+                         "quiet_ripple_mv": quiet.ripple(settle, settle + RIPPLE_S) * 1e3})
             runs.append((f"{load * 1e6:.0f} uA", values - model.TARGET_V))
             print(f"{corner} {load * 1e6:.0f} uA: average {average:.5f} V, ripple "
-                  f"{rows[-1]['ripple_mv']:.1f} mV peak to peak", flush=True)
+                  f"{rows[-1]['ripple_mv']:.1f} mV peak to peak, "
+                  f"{rows[-1]['quiet_ripple_mv']:.1f} mV without noise", flush=True)
         png = os.path.join(FOLDER, f"model_ripple_{corner}.png")
         histogram_png(png, f"Output over 1 ms at {corner}, model with comparator noise", runs)
         copied = copy_small(png)
