@@ -1,5 +1,6 @@
 Baolift comparator preamplifier noise for the model
 * The model command fills in the header and the netlist.
+* The sparse solver, because KLU breaks .noise
 .options num_threads=1 sparse
 .include @HEADER@
 .include @NETLIST@
