@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: startup sizing test signoff check crossings modes layout layout-plot extract
+.PHONY: startup sizing test signoff check crossings modes layout layout-plot extract datasheet-runs datasheet
 
 # Start-up of the whole circuit at typical
 startup:
@@ -68,3 +68,22 @@ modes:
 			> build/crossings/$$bench.$$corner.log 2>&1; \
 		grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# Waveform runs for the datasheet's plots, outside CI, two at a time
+# signoff sim exits non-zero on a missed row too, so a run counts as done when the log
+# holds the bench's figures, and the plots need nothing more.
+DATASHEET_RUNS := startup:tt startup:ss_cold startup:ss_hot startup:ff_hot ripple:tt
+datasheet-runs: extract
+	@mkdir -p build/datasheet
+	@git rev-parse --short HEAD > build/datasheet/commit
+	@echo $(DATASHEET_RUNS) | tr ' ' '\n' | tr ':' ' ' | xargs -P 2 -L 1 sh -c '\
+		log=build/datasheet/$${0}_$$1.log; \
+		echo "signoff sim signoff/baolift.toml $$0 --corner $$1 --samples 0 --out build/datasheet/$${0}_$$1"; \
+		signoff sim signoff/baolift.toml $$0 --corner $$1 --samples 0 -j 1 \
+			--out build/datasheet/$${0}_$$1 > $$log 2>&1; \
+		grep "^$$0 $$1: [a-z_]*=" $$log \
+			|| { echo "$$0 $$1 did not run, see $$log"; exit 255; }'
+
+# User guide doc/datasheet.rst and its plots, from the last sign-off and the waveform runs
+datasheet:
+	$(PYTHON) -m baolift.datasheet $(if $(COMMIT),--commit $(COMMIT)) $(if $(LEAVE_OUT),--leave-out $(LEAVE_OUT))
