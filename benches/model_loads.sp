@@ -27,7 +27,10 @@ rtrim2 0 trim2 200
 rtrim1 0 trim1 200
 rtrim0 0 trim0 200
 
-xdut vdd 0 clk vref en trim4 trim3 trim2 trim1 trim0 vout baolift
+xdut vdd 0 clk vref en trim4 trim3 trim2 trim1 trim0 vout ready baolift
+
+* Ready flag into the chip's logic
+cready ready 0 5f
 
 * Load: 100 pF, the sink at 200, 100 and 0 uA
 * The heaviest load comes first, so that the pump rebuilds its ladder from the .ic, and

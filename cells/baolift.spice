@@ -2,8 +2,9 @@
 
 .subckt baolift vdd vss clk vref en trim4 trim3 trim2 trim1 trim0 vout ready
 
-* Enable synchroniser and ready flag, the flow's gate-level netlist
-xctrl clk en up run ready vdd vss baolift_ctrl
+* Enable synchroniser and ready flag, the flow's gate-level netlist, on its own supply
+xlogic vdd vlogic vss baolift_logic_supply
+xctrl clk en up run ready vlogic vss baolift_ctrl
 
 * Regulation loop
 xgate clk run up done strobe phase vdd vss baolift_clkgate

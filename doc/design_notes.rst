@@ -337,3 +337,68 @@ short of the inner column, and the 0.30 um metal2 straps on the well ties did no
 enclose their via1 (m2.5); the bar now reaches the inner column and the straps are
 0.32 um. The core bench started above the new core's settled output, so its
 figure came from above at tt and ss_hot; it now starts below.
+
+Third build
+===========
+
+These failures were met while the model, the production trim and baolift_ctrl with
+its flow were added.
+
+Kit cells overstressed by their own stack nodes
+-----------------------------------------------
+
+With the flow's netlist on the kit's standard-cell SPICE, the start-up at tt read
+2.26 V between the drain and source of a device inside an isolation cell, and
+0.61 V of forward bias on the drain of a flip-flop's reset switch. The kit's SPICE
+of the cells carries no junction areas and no wiring, so a stack node has almost
+no capacitance and each gate edge kicks it past the rails. The cells are now taken
+from Magic's extraction of the kit's layouts, with junction areas and the cells'
+own wiring capacitance (``baolift.gatelevel``). Even so, at ff_hot the start-up
+read 2.228 V: a flip-flop's reset PMOS leaves its node floating 0.25 V above vdd at
+reset release, every flip-flop that changes state kicks an internal node by about
+as much, and the reset NMOS stack falls 0.5 V below vss at reset assertion, where
+its own junction clamps it. Slowing the reset edge through 50 kOhm and 40 fF moved
+the worst from 2.225 to 2.202 V only. The logic now runs from vlogic, about 0.15 V
+below vdd (``baolift_logic_supply``: 5.5 kOhm from vdd, a 67 kOhm bleed, 5 pF of MOS
+decoupling), and its flow times the slow corner with the 1.40 V library. On a
+bench of the logic alone at ff_hot the worst is then 2.08 V, at the input buffers,
+whose gates see the full vdd swing.
+
+Icarus and the logic benches
+----------------------------
+
+Icarus 13's ``$isunknown`` on the concatenation of two known outputs returned 1 and
+gave 224 false failures, so each output is tested on its own. Icarus 13 also does
+not support unpacked array parameters, so the model comparator's delays come from
+a function. The port check of the logic benches found no ``baolift_ctrl`` because
+$SIGNOFF_NETLIST is a file of ``.include`` lines; it now follows them. ORFS writes
+the ports of the routed netlist in alphabetical order, so ``baolift.gatelevel``
+takes the order from the RTL's header.
+
+Model low at ss_cold
+--------------------
+
+The first open-loop core runs (0.3 us each, the rail started at 1.355 V) caught the
+driver rail in its droop: under a pump running every phase it fell to 1.15 V and
+needed about 0.5 us to recover. The fit read 6.19 V and 7.0 kOhm, too weak to carry
+220 uA, and the model came out 7% low at ss_cold and 200 uA. The core now runs once
+for 1 us, holding 5.3 V for 0.6 us and then stepping down to 5.0 and 4.7 V, which
+settle within 0.05 us. Averages that did not span whole 20 ns cycles read a current
+above both their halves, so every window now spans whole cycles.
+
+Poly loads silent in .noise
+---------------------------
+
+The kit's ``res_xhigh_po`` body is a behavioural resistor, so the preamplifier's
+loads made no noise. The noise deck places a 5.7 MOhm resistor beside each load and
+scales its share up by the ratio of the two resistances.
+
+Trim fault that the search rode over
+------------------------------------
+
+Trim bits 1 and 2 crossed in the tap decoder were tried first as the planted
+circuit fault. The last comparison with the code above keeps the search within 1.5
+steps (0.92% at worst), and parts near mid code end on codes 15 to 17, which the
+crossing does not touch, so trim_yield stayed met. An inverted trim bit 2 (code c
+selects tap c XOR 4) moves every sample 2.1 to 3.0% off and is the planted fault;
+``tests/test_trim.py`` keeps both outcomes.

@@ -13,10 +13,10 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/baolift_ctrl.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # Repair timing at both Liberty corners
-# The cold slow corner is the slower one at 1.60 V: its setup slack on this block
-# came out 0.2 ns below that of ss_100C_1v60.
+# The logic runs from vlogic, about 0.15 V below vdd, which falls to 1.42 V at the lowest
+# supply, so the slow corner is the 1.40 V library. Cold is the slower side at low supply.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v40.lib
 export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
