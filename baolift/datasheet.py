@@ -641,11 +641,13 @@ def render(context):
         ["trim[4:0]", "input", "logic", "Static trim code. Code 16 is nominal, and each code "
          "above it raises the output by 0.625%."],
         ["vout", "output", "0 to 5.5 V", "Regulated output for 100 pF and 0 to 200 uA."],
-        ["ready", "output", "logic", "High once the output has first reached regulation after "
-         "en rises, cleared at once by en low."],
+        ["ready", "output", "logic, vlogic high", "High once the output has first reached "
+         "regulation after en rises, cleared at once by en low."],
     ]
     lines += list_table(["Pin", "Direction", "Level", "Function"], ports, [10, 10, 14, 66])
-    lines += paragraph("Logic levels are those of vdd.")
+    lines += paragraph(
+        "Inputs swing to vdd. ready swings to vlogic, the logic's own supply, about 0.15 V "
+        "below vdd.")
     if "ready" not in context["ports"]:
         lines += paragraph(
             f"In this build the ready output is not yet a port of the macro's netlist "
@@ -721,7 +723,13 @@ def render(context):
         "first \"down\" decision of the comparator after the pump starts, read at either clk "
         "edge. Use ready to hold off the load switches until the output has first reached "
         "regulation. Note that ready then stays high, whatever the output does, until en "
-        "falls and clears it at once.")
+        "falls and clears it at once.",
+        "The logic has no power-on reset of its own, so hold en low while vdd ramps. Keep en "
+        "low for at least 1 us to restart, so that the driver rail discharges and every "
+        "flip-flop is cleared. After a short en-low pulse at light load the output may still "
+        "be in regulation, and ready then rises within a few clock cycles while the driver "
+        "rail is still ramping, so apply the full load only after the rail's ramp, about "
+        "0.5 us after en rises.")
 
     # Supply current
     lines += heading("Supply current", "-")

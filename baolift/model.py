@@ -1,11 +1,10 @@
 """Error and noise model of the regulation loop"""
 
-import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from baolift import sizing, waveform
+from baolift import sizing, values, waveform
 from baolift.waveform import WaveformError
 
 CLOCK_HZ = 50e6
@@ -27,13 +26,7 @@ class ModelError(Exception):
 
 
 def _finite(name, value):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ModelError(f"{name} {value!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ModelError(f"{name} {value!r} is not finite")
-    return value
+    return values.finite(value, name, ModelError)
 
 
 @dataclass(frozen=True)

@@ -14,6 +14,7 @@ from baolift import model, sizing, tester, trim, trimbench, waveform
 from baolift.model import ModelError
 from baolift.tester import ReadingError
 from baolift.trimbench import BenchError
+from baolift.values import finite
 from baolift.waveform import WaveformError
 
 CELLS = {
@@ -58,13 +59,7 @@ def note(text):
 
 
 def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{what}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what}: {text!r} is not finite")
-    return value
+    return finite(text, f"{what}:", BenchError)
 
 
 def check_netlist(path, cells):

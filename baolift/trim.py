@@ -1,6 +1,6 @@
 """Production trim search"""
 
-import math
+from baolift import values
 
 
 class TrimError(Exception):
@@ -8,14 +8,7 @@ class TrimError(Exception):
 
 
 def _reading(read, code):
-    value = read(code)
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise TrimError(f"code {code}: reading {value!r} is not a number") from None
-    if not math.isfinite(value):
-        raise TrimError(f"code {code}: reading {value!r} is not finite")
-    return value
+    return values.finite(read(code), f"code {code}: reading", TrimError)
 
 
 def search(read, bits=5, target=5.0, least_step=None):

@@ -24,7 +24,10 @@ rtrim2 0 trim2 200
 rtrim1 0 trim1 200
 rtrim0 0 trim0 200
 
-xdut vdd 0 clk vref en trim4 trim3 trim2 trim1 trim0 vout_pin baolift
+xdut vdd 0 clk vref en trim4 trim3 trim2 trim1 trim0 vout_pin ready baolift
+
+* Ready flag into the chip's logic
+cready ready 0 5f
 
 * Output current, to see charge running back into the pump
 vpin vout_pin vout 0

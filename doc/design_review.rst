@@ -287,6 +287,88 @@ what was done:
        The rail takes the macro's clk, before the clock gate.
      - Test of the averaging on one cycle; rows untrimmed and trimmed.
 
+Review of the third-build change
+--------------------------------
+
+The third build adds baolift_ctrl, the standard-cell logic that synchronises en,
+gives the clock gate its run signal and raises ready, and runs it from its own
+supply, vlogic, about 0.15 V below vdd (baolift_logic_supply). The change, as
+first drawn with vlogic set by a series resistor alone, was given with the
+specification to one reviewer who had no part in it and worked by reading and
+hand calculation only. Its findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Response
+     - Covered by
+   * - 38
+     - With the clock still (the operating point, a clock stop) the logic draws
+       only leakage, so a drop set by its current alone vanishes; the first
+       edges then kick the cells' nodes to 1.98 + 0.25 = 2.23 V at ff_hot.
+     - serious
+     - Fixed: a 67 kOhm bleed from vlogic to vss sets the drop by a resistor
+       ratio (0.15 V at 1.98 V with the clock still), and the logic's current
+       through the 5.5 kOhm series resistor adds to it. The flow's slow corner
+       moved to the 1.40 V library to cover vlogic at 1.62 V.
+     - Rows stress_startup and stress_load_step at every corner (every bench
+       starts from the operating point with the clock still).
+   * - 39
+     - en, up and clk reach the logic at full vdd swing; a stack node kicked
+       below vss under such a gate would see vdd + 0.25 V.
+     - moderate
+     - The flow buffers every port, so clk, en and up each drive one buffer
+       (clkbuf_8, clkdlybuf4s15_1) and no stack; the netlist in build/ctrl
+       shows it.
+     - Rows stress_startup and stress_load_step, whose figure covers every
+       device of the kit's cells.
+   * - 40
+     - run rises 0.4 to 1.9 ns after a clk edge, while the comparator may be
+       deciding, so the clock gate's enable moves inside a decision window at
+       every start.
+     - moderate
+     - Not changed. The toggle is the AND of up, done, strobe and run, so a late
+       run gives a late but whole toggle, as en did before the logic.
+     - Not run as its own case: the clkgate bench raises en 3 ns before an edge,
+       not inside a window; every start-up runs through it at each corner.
+   * - 41
+     - run high is vlogic, so the clock gate's PMOS on run sees about -0.2 V
+       from gate to source and passes a subthreshold current at ff_hot.
+     - moderate
+     - Not changed. Two series NMOS with the full gate drive hold window_n low
+       against it; a level shifter would add a stage to the toggle latency.
+     - Row supply_current at tt includes it; no bench measures it at ff_hot.
+   * - 42
+     - With en high while vdd ramps, the flip-flops power up at random, and
+       ready, being set-only, can start high with the output at 0 V.
+     - moderate
+     - Not changed: the README and the datasheet require en low while vdd ramps.
+     - Not run; the vdd_ramp mode run (en high) predates the logic.
+   * - 43
+     - After a short en-low pulse at light load the output is still near 5 V, so
+       ready rises 40 to 60 ns after en while the driver rail is still ramping.
+     - moderate
+     - Not changed: ready means the output has reached regulation; the README
+       and the datasheet ask for the full load only after the rail's ramp.
+     - Not run.
+   * - 44
+     - An en-low glitch shorter than the flip-flops' reset pulse can clear some
+       of them and not others.
+     - minor
+     - The README and the datasheet give a minimum en-low time of 1 us, which
+       the driver rail needs for its discharge anyway.
+     - Not run.
+   * - 45
+     - The logic adds devices and fine time steps to every whole-circuit run.
+     - minor
+     - Measured: the supply bench at tt took 121 s of CPU with the logic and
+       119 s without (first netlist, before its own supply).
+     - The CI time in the closing results.
+
 Results
 -------
 

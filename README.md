@@ -8,8 +8,9 @@ through the bottom plates of their MIM flying capacitors by inverter drivers on 
 regulated 1.355 V rail. A StrongARM comparator compares a
 trimmed tap of a res_xhigh_po divider with the 1.2 V reference at every clock
 edge, and a clock gate advances the pump by one phase only when the output is low
-(skip-mode regulation). Its main figure is the time to reach a trimmed 5.0 V on
-100 pF.
+(skip-mode regulation). A small block of standard-cell logic synchronises en to
+the clock and raises ready at the first "down" decision. Its main figure is the
+time to reach a trimmed 5.0 V on 100 pF.
 
 ```
  clk ──►┌──────────┐ phase ┌──────────┐ ck_a,ck_b ┌───────────────────────────┐
@@ -147,8 +148,14 @@ minimum load that keeps a zero-load limit cycle near 0.2 us.
 | en | input | logic | high runs the pump; low holds the phase and discharges the driver rail |
 | trim[4:0] | input | logic | static trim code; 16 is nominal, a higher code raises the output by 0.625% a code |
 | vout | output | 0 to 5.5 V | regulated output, 100 pF, 0 to 200 uA |
+| ready | output | logic, vlogic high | high from the first "down" decision after en rises (the output has reached regulation); low at once when en falls |
 
-The ready output and its control logic are not built yet.
+ready swings to vlogic, about 0.15 V below vdd. Hold en low while vdd ramps,
+because the logic has no power-on reset of its own, and keep en low for at least
+1 us to restart, so that the driver rail discharges first. ready means that the
+output has reached its regulated level once; the pump reaches full strength only
+when the driver rail has finished its ramp, about 0.5 us after en rises, so apply
+the full load after both.
 
 ## Blocks
 
@@ -160,6 +167,16 @@ The ready output and its control logic are not built yet.
 | baolift_rail | cells/baolift_rail.spice | PMOS-pass regulator for the 1.355 V driver rail with a clock-timed soft start, a clock watch, and the vdrv and vdd decoupling |
 | baolift_core | cells/baolift_core.spice | eight bottom-plate drivers and four cross-coupled stages |
 | baolift_divider | cells/baolift_divider.spice | 1 MOhm res_xhigh_po string with speed-up capacitors and the trim tap tree |
+| baolift_ctrl | rtl/baolift_ctrl.sv | en synchroniser (two flip-flops, reset by en low), run for the clock gate, ready set at the first down decision at either clk edge |
+| baolift_logic_supply | cells/baolift_logic_supply.spice | vlogic for baolift_ctrl, about 0.15 V below vdd (resistive divider and 5 pF of MOS decoupling) |
+
+baolift_ctrl goes through the stock OpenROAD flow on sky130_fd_sc_hd at 50 MHz
+(`make logic`: flow/run.sh in build/flow, then `python3 -m baolift.gatelevel`),
+and every whole-circuit bench simulates its routed netlist, with each kit cell
+extracted by Magic from the kit's layout. The kit's cells kick their internal
+stack nodes up to 0.25 V past their own rails as they switch, which at a 1.98 V
+supply broke the 2.2 V stress row, so the logic runs from vlogic and the flow
+times its slow corner with the 1.40 V library.
 
 cells/baolift.spice connects them at the top level. The pump sizes come from
 `python3 -m baolift.sizing`, which reproduces the charge-conservation analysis
@@ -170,25 +187,31 @@ chapter 4.
 ## Getting started
 
 The project needs ngspice 45, Python 3.11 with NumPy and pytest, GNU make, Magic,
-Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's
-sign-off tool. Only a verdict of SIGNOFF PASS on the last line of `signoff run`
-is signed off. SIGNOFF OPEN means that every failure is on the list in
-signoff/pending.
+Netgen and KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow
+scripts in `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and the `signoff`
+command, which is the project's sign-off tool. Only a verdict of SIGNOFF PASS on
+the last line of `signoff run` is signed off. SIGNOFF OPEN means that every
+failure is on the list in signoff/pending. The datasheet's plots also need
+matplotlib, which CI does not use.
 
 Run the start-up of the whole circuit at typical and print its figures:
 
     make startup
 
-Run the tests (the sizing script, the Python tests, and `signoff run` on every
+Run the tests (the sizing script, the Python tests, the core layout and its
+extraction, the logic's flow and gate-level netlist, and `signoff run` on every
 configuration in signoff/):
 
     make check
 
-A whole check takes about 20 minutes and 140 core-minutes on 8 cores. The
-core layout is drawn by `make layout` (Magic, build/layout/baolift_core.gds) and
-extracted with its fingers merged by `make extract`; `make layout-plot` redraws
-doc/baolift_core_layout.png. `make crossings` and `make modes` run the crossing
-corners and mode sequences of doc/crossings.rst, outside CI. The list of rows that are not met
-yet, with their measured figures, is signoff/pending. The design review is in
-doc/design_review.rst and the design failures met so far are in
+The core layout is drawn by `make layout` (Magic, build/layout/baolift_core.gds)
+and extracted with its fingers merged by `make extract`; `make layout-plot`
+redraws doc/baolift_core_layout.png. `make logic` runs the control logic through
+the flow and writes its gate-level netlist to build/ctrl. Outside CI,
+`make crossings` and `make modes` run the crossing corners and mode sequences of
+doc/crossings.rst, `make model-records` and `make trim-records` the long model
+records of doc/model_records.rst, and `make datasheet-runs` followed by
+`make datasheet` regenerates doc/datasheet.rst and its plots. The list of rows
+that are not met yet, with their measured figures, is signoff/pending. The design
+review is in doc/design_review.rst and the design failures met so far are in
 doc/design_notes.rst.
