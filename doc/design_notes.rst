@@ -402,3 +402,14 @@ steps (0.92% at worst), and parts near mid code end on codes 15 to 17, which the
 crossing does not touch, so trim_yield stayed met. An inverted trim bit 2 (code c
 selects tap c XOR 4) moves every sample 2.1 to 3.0% off and is the planted fault;
 ``tests/test_trim.py`` keeps both outcomes.
+
+Sign-off run without the logic's schematic
+------------------------------------------
+
+The first whole sign-off run with the logic stopped every start-up, load-step,
+ripple and untrimmed row with "schematic of baolift_ctrl: there is no file". A
+row at several corners makes signoff read the ports of every cell of its deck from
+the cell's schematic, and the logic has only its routed netlist. Runs of one bench
+at one corner never read them, so ``signoff sim`` had passed. The routed netlist now
+stands as the logic's schematic too; a reduced configuration with the ripple row at
+the four corners failed without that key and passed with it.
