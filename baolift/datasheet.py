@@ -231,7 +231,7 @@ def read_values(path, rows, corners):
             raise DatasheetError(f"{place}: value {text!r} is not finite")
         if unit != known[name].unit:
             raise DatasheetError(f"{place}: unit {unit!r}, the row has {known[name].unit!r}")
-        if netlist not in ("schematic", "layout"):
+        if netlist not in ("schematic", "layout", "configured"):
             raise DatasheetError(f"{place}: netlist {netlist!r} is neither schematic nor layout")
 
         # Read the corner, and the sample or statistic
@@ -475,15 +475,29 @@ def model_files(model, corners):
     return files, ""
 
 
+VREF_V = 1.2
+
+
 def read_model(path, keys):
+    """Columns of a model bench's parameter file: loads, model and transistor outputs,
+    or codes and the output each code sets (vref plus the offset, over the tap ratio)"""
     try:
         with open(path) as handle:
             data = json.load(handle)
-        columns = [[float(value) for value in data[key]] for key in keys]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise DatasheetError(f"{path}: needs lists {', '.join(keys)} ({error})") from None
+        if keys == "loads":
+            loads = sorted(data["transistors_v"], key=float)
+            columns = [[float(load) for load in loads],
+                       [float(data["model_v"][load]) for load in loads],
+                       [float(data["transistors_v"][load]) for load in loads]]
+        else:
+            ratios = [float(ratio) for ratio in data["divider"]["ratios"]]
+            offset = float(data["comparator"]["offset_v"])
+            columns = [list(range(len(ratios))), [(VREF_V + offset) / ratio for ratio in ratios]]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError,
+            ZeroDivisionError) as error:
+        raise DatasheetError(f"{path}: cannot read the {keys} columns ({error!r})") from None
     if len({len(column) for column in columns}) != 1 or not columns[0]:
-        raise DatasheetError(f"{path}: lists {', '.join(keys)} differ in length or are empty")
+        raise DatasheetError(f"{path}: the {keys} columns differ in length or are empty")
     return columns
 
 
@@ -491,8 +505,7 @@ def plot_load(files, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6.4, 2.8))
     for corner, source in files.items():
-        loads, model, transistors = read_model(
-            source, ("loads_ua", "model_vout_v", "transistor_vout_v"))
+        loads, model, transistors = read_model(source, "loads")
         line, = axes.plot(loads, model, linewidth=0.8, label=f"{corner} model")
         axes.plot(loads, transistors, "o", color=line.get_color(), markersize=3,
                   label=f"{corner} transistors")
@@ -506,10 +519,10 @@ def plot_trim(files, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6.4, 2.8))
     for corner, source in files.items():
-        codes, vout = read_model(source, ("codes", "code_vout_v"))
+        codes, vout = read_model(source, "codes")
         axes.plot(codes, vout, ".-", linewidth=0.8, markersize=3, label=corner)
     axes.set_xlabel("trim code")
-    axes.set_ylabel("average vout at 100 uA (V)")
+    axes.set_ylabel("vout threshold (V)")
     axes.legend()
     return save(plt, figure, path)
 

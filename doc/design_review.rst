@@ -55,7 +55,8 @@ table of the README and in signoff/pending when unmet.
        0.625% step.
      - moderate
      - One more reading keeps the nearer of the final code and the code above.
-     - tests/test_trim.py with 5.0 V either side of a step, and row trimmed.
+     - tests/test_trim.py with 5.0 V either side of a step, rows trimmed and
+       trim_yield (the procedure on the model over 30 mismatch samples).
    * - 6
      - The loop latency sums to 3.3 ns against 3 ns, and the switches finish only
        96% of a transfer.
@@ -200,8 +201,9 @@ run given under Results, on the extracted core for the whole-circuit benches.
    * - 25
      - The Thevenin figure in the notes came from a wrong measurement.
      - The model takes its source from an open-loop core run at each corner.
-     - The model bench of the next build; the core bench prints the open-loop
-       output at 200 uA (row core_drive).
+     - The model bench fits Voc and R from a 1 us open-loop run of the drawn
+       core at each corner (row model_agreement); the core bench prints the
+       open-loop output at 200 uA (row core_drive).
    * - 26
      - CI spent 116 core-minutes, and a later machine may have two cores.
      - Mismatch for the model on block benches, whole-circuit benches budgeted
@@ -365,42 +367,48 @@ hand calculation only. Its findings, with what was done:
    * - 45
      - The logic adds devices and fine time steps to every whole-circuit run.
      - minor
-     - Measured: the supply bench at tt took 121 s of CPU with the logic and
-       119 s without (first netlist, before its own supply).
-     - The CI time in the closing results.
+     - Not fixed. ``signoff sim`` of the supply bench at tt took 130 s of CPU
+       at e135626 against 84 s at c1f073a, before the logic, and CI as a whole
+       spent 310.5 core-minutes, over the 200 of the budget (open, listed in
+       signoff/pending as ci_time).
+     - The CI time under Results.
 
 Results
 -------
 
-The figures below are from ``make check`` at commit c063450, whose
-``signoff run`` simulates the whole-circuit benches on the extracted core at the
-four corners; the README carries its full table.
+The figures below are from the CI run of commit e135626 on a clean clone, with
+the drawn core extracted and the control logic's routed netlist in every
+whole-circuit bench, at the four corners; the README carries its full table.
 
-* Stress (cases 1 and 16): 2.073 V at ff_hot in start-up, the 1 us en-low
-  restart included, and 2.069 V in the load step, so 0.13 V of margin under the
-  2.2 V rows. The comparator, clock gate and rail benches read 2.063, 2.067 and
-  2.033 V against their own 2.1 V rows.
-* Junctions (cases 11, 12 and 14): 0.41 to 0.56 V in start-up, where ss_cold
-  misses the 0.5 V row during the en-low restart (row open, three attempts in
-  doc/attempts), and 0.27 to 0.37 V in the load step. No tub is forward-biased
-  in start-up (largest p-well over deep n-well -0.028 V at ff_hot, read from the
-  same run's waveforms).
-* Returned charge (case 15): the ripple bench prints the charge run back after
-  each pumped phase, 0.006 to 0.031 pC over the corners against about 2 pC
-  before; ripple 32.2 to 57.0 mV, so ripple_stretch is met, and efficiency
-  34.5% at tt against the 45% stretch.
-* Soft start (case 17): 0.39 to 0.42 us, restart 0.35 to 0.37 us, vref dip at en
-  0.39 to 0.53 mV at the pin.
-* Divider (cases 3, 8, 18, 19): settle 0.09 to 0.70 ns into a strobed comparator;
-  ratio -0.145% to +0.058%; tracking -0.32% to +0.35% (row open away from tt).
-* Trim (cases 5 and 24): 0.378% worst after trim; with vref moved by 3% the
-  search goes to code 21 (1.164 V) and 11 (1.236 V) and reads -0.148% to +0.107%.
-* Mismatch (section 3 of the build): comparator offset sigma 1.58 mV over 30
-  samples, divider ratio -0.39% to +0.38% over 30 samples, vdrv sigma 4.7 mV;
-  untrimmed over the ten samples -0.43% to +0.44%.
-* MIM voltage (case 23): 4.39 V in start-up and 4.28 V in the load step at code 16;
-  4.57 V at code 31 (mode run).
+* Stress (cases 1, 16 and 38): 2.094 V in start-up (tt, a comparator device) and
+  2.070 V in the load step (ff_hot), so 0.106 V and 0.130 V of margin under the
+  2.2 V rows. The logic's cells reach 1.88 V at ss_cold; at ff_hot the analog
+  devices set the figure. The comparator, clock gate and rail benches read
+  2.063, 2.067 and 2.033 V against their own 2.1 V rows.
+* Junctions (cases 11, 12 and 14): 0.44 to 0.60 V in start-up, where ss_cold
+  misses the 0.5 V row during the en-low restart and tt reads 0.51 V on a reset
+  switch of the logic's flip-flops (row open, three attempts in doc/attempts),
+  and 0.27 to 0.37 V in the load step.
+* Returned charge (case 15): 0.006 to 0.031 pC after each pumped phase; ripple
+  34.9 to 57.1 mV, so ripple_stretch is met, and efficiency 34.5% at tt against
+  the 45% stretch.
+* Trim (cases 5 and 24): 0.368% worst after trim; with vref moved by 3% the
+  search reads -0.158% to +0.099%. On the model the production procedure trims
+  all 30 mismatch samples to -0.51% to +0.48% (trim_yield), and the model agrees
+  with the transistors within -0.05% to +0.10% at every corner and load
+  (model_agreement, case 25).
+* Logic: 0 failures in the Icarus bench, 0 unknown outputs after reset, setup
+  slack 3.75 ns and hold slack 0.086 ns at the flow's slow and fast corners with
+  the 5% derate, 0 routing violations. ready rises 1.47 to 2.37 us after en,
+  within 0.17% of the settled output.
+* Mismatch: comparator offset sigma 1.58 mV over 30 samples, divider ratio
+  -0.39% to +0.38%, vdrv sigma 4.7 mV; untrimmed over the ten samples -0.51% to
+  +0.88%.
+* MIM voltage (case 23): 4.39 V in start-up and 4.27 V in the load step.
 * Rise time: 1.42 to 2.29 us, slowest at ss_cold, against 2.5 us.
-* Sizing tests: 62 Python tests pass, the sizing bound at every supply and trim
-  end among them.
-* CI time (case 26): 137 core-minutes for the whole check on 8 cores.
+* Tests: 170 Python tests pass.
+* CI time (cases 26 and 45): 45.5 minutes and 310.5 core-minutes on 8 cores,
+  over the 200 core-minute budget. The logic makes every whole-circuit run about
+  1.5 times as long (``signoff sim`` of the supply bench at tt: 130 s of CPU at e135626 against
+  84 s at c1f073a, before the logic), and the
+  model bench adds 19 core-minutes. This is open.

@@ -54,6 +54,11 @@ step.
 Agreement with the transistors
 ------------------------------
 
+In the CI run of commit e135626, with the control logic's routed netlist in the
+whole circuit, the model agrees with the transistors within -0.05% to +0.10% at
+every corner and load, and trim_yield reads -0.51% to +0.48% over its 30
+samples. The figures below come from the runs named with them.
+
 The model bench (``signoff sim signoff/baolift.toml model --corner C --samples 0``)
 runs the whole circuit at code 16 with 200, 100 and 0 uA in one 1.4 us
 transient, averages each load over whole limit cycles, and runs the model at the

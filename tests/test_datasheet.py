@@ -197,16 +197,31 @@ def test_model_file_is_checked(tmp_path):
     folder = tmp_path / "model" / "tt" / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
     path = folder / "model.json"
-    path.write_text(json.dumps({"loads_ua": [0, 100, 200], "model_vout_v": [5.0, 4.99, 4.98],
-                                "transistor_vout_v": [5.01, 4.99]}))
+    # A model bench's file with a load missing from the model's outputs and no divider
+    path.write_text(json.dumps({"transistors_v": {"0": 5.01, "100": 4.99, "200": 4.98},
+                                "model_v": {"0": 5.0, "100": 4.99},
+                                "comparator": {"offset_v": 0.001}}))
     files, problem = datasheet.model_files(str(tmp_path / "model"), CORNERS)
     assert files is None and "ss_cold" in problem
     files, problem = datasheet.model_files(str(tmp_path / "model"), ["tt"])
     assert files == {"tt": str(path)}
-    with pytest.raises(DatasheetError, match="differ in length"):
-        datasheet.read_model(str(path), ("loads_ua", "model_vout_v", "transistor_vout_v"))
-    with pytest.raises(DatasheetError, match="needs lists codes"):
-        datasheet.read_model(str(path), ("codes", "code_vout_v"))
+    with pytest.raises(DatasheetError, match="loads columns"):
+        datasheet.read_model(str(path), "loads")
+    with pytest.raises(DatasheetError, match="codes columns"):
+        datasheet.read_model(str(path), "codes")
+
+
+def test_model_file_known_columns(tmp_path):
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps({"transistors_v": {"200": 4.98, "0": 5.01},
+                                "model_v": {"0": 5.02, "200": 4.97},
+                                "divider": {"ratios": [0.25, 0.24]},
+                                "comparator": {"offset_v": 0.003}}))
+    loads, model, transistors = datasheet.read_model(str(path), "loads")
+    assert loads == [0.0, 200.0] and model == [5.02, 4.97] and transistors == [5.01, 4.98]
+    codes, vout = datasheet.read_model(str(path), "codes")
+    assert codes == [0, 1]
+    assert vout == pytest.approx([1.203 / 0.25, 1.203 / 0.24])
 
 
 def test_large_histogram_fails(tmp_path):

@@ -30,53 +30,67 @@ time to reach a trimmed 5.0 V on 100 pF.
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run signoff/baolift.toml` in
-`make check` at commit c063450 on an 8-core machine, at the four corners tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
-(1.98 V, 125 C). The whole run, both configurations with the tests and the
-layout, took 19.6 minutes and 137 core-minutes. Later commits change only the
-documents.
+The table is signoff's spec/table.md from the CI run of commit e135626 on a clean
+clone (`bash .ci/run`, 8 cores), at the four corners tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). That run
+took 45.5 minutes and 310.5 core-minutes (308.1 user and 2.4 system), over the
+project's budget of 200 core-minutes. With the logic's routed netlist every
+whole-circuit run costs about 1.5 times what it did before (`signoff sim` of the
+supply bench at tt took 130 s of CPU at e135626 against 84 s at c1f073a, before
+the logic), and the model bench adds 19 core-minutes. On a machine with two
+cores CI would outlast its 120-minute limit, so the budget stands open in
+signoff/pending. Later commits change only the documents, the reasons in
+signoff/pending, and the datasheet generator and its tests.
 
-Every whole-circuit bench (startup, loadstep, ripple, supply, untrimmed, trim and
-trim_vref) and the clkgen bench simulate the drawn core, extracted by Magic with
-its fingers merged (`make extract`). The divider, comparator, clock gate, rail and
-phase splitter are not drawn yet and run from their schematics, which is why
-signoff marks every row "on the schematic". The block rows (divider, comparator,
-clock gate and rail) are judged on their own block benches. Rows that are not
-met are listed, with their figures and reasons, in signoff/pending, and the three
-attempts behind plate_edge and junction_forward_startup are in doc/attempts.
+Every whole-circuit bench (startup, loadstep, ripple, supply, untrimmed, trim,
+trim_vref and model) and the clkgen bench simulate the drawn core, extracted by
+Magic with its fingers merged (`make extract`), together with the control
+logic's routed netlist on the kit's cells. The divider, comparator, clock gate,
+rail and phase splitter are not drawn yet and run from their schematics, which is
+why signoff marks those rows "on the schematic". model_agreement and trim_yield
+are figures of the model (trim_yield entirely, model_agreement against the
+transistors of the same run); the five logic rows come from Icarus and the
+flow. Rows that are not met are listed, with their figures and reasons, in
+signoff/pending, and the three attempts behind plate_edge and
+junction_forward_startup are in doc/attempts. The datasheet, doc/datasheet.rst,
+gives every row at each corner with its margin. Its start-up plots ran at
+ed65b6d and its ripple plot at bde6bb5, whose ripple deck first had the ready
+pin; the generator names ed65b6d for both.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output regulates from the mid trim code at 100 uA, typical corner | at least 4.5, at most 5.5 | 4.9916 | V | tt | 4.9916 | 4.9916 | met on the schematic |
-| output regulates from the mid trim code at 100 uA | at least 4.5, at most 5.5 | 4.9889 | V | ff_hot | 4.9889 | 4.999 | met on the schematic |
-| 0 V to within 2% of the settled output, 100 uA load | at most 2.5 | 2.2924 | us | ss_cold | 1.4215 | 2.2924 | met on the schematic |
-| average output against 5.0 V after trim, loads 0, 100 and 200 uA | at least -2.5, at most 2.5 | 0.3783 | % | ff_hot | -0.0984 | 0.3783 | met on the schematic |
-| average output against 5.0 V at the mid trim code, loads 0, 100 and 200 uA | at least -10, at most 10 | 0.36074 | % | ff_hot | -0.097325 | 0.36074 | met on the schematic |
-| the same, over fixed-seed mismatch samples | at least -10, at most 10 | 0.44232 | % | tt sample 7 | -0.43357 | 0.44232 | met on the schematic |
-| model: each mismatch sample trimmed by the production procedure | at least -1, at most 1 |  | % |  |  |  | not measured |
-| peak-to-peak output ripple at 200 uA | at most 120 | 56.993 | mV | ff_hot | 32.17 | 56.993 | met on the schematic |
-| stretch goal for the ripple at 200 uA | at most 60 | 56.993 | mV | ff_hot | 32.17 | 56.993 | met on the schematic (stretch) |
-| output disturbance for a 0 to 200 uA load step in 10 ns | at most 250 | 48.56 | mV | ff_hot | 35.213 | 48.56 | met on the schematic |
-| largest voltage between any two terminals of a 1.8 V device during start-up | at most 2.2 | 2.0733 | V | ff_hot | 1.7378 | 2.0733 | met on the schematic |
-| largest voltage between any two terminals of a 1.8 V device during the load step | at most 2.2 | 2.0694 | V | ff_hot | 1.7193 | 2.0694 | met on the schematic |
+| output regulates from the mid trim code at 100 uA, typical corner | at least 4.5, at most 5.5 | 4.9915 | V | tt | 4.9915 | 4.9915 | met on the schematic |
+| output regulates from the mid trim code at 100 uA | at least 4.5, at most 5.5 | 4.9891 | V | ss_cold | 4.9891 | 4.9991 | met on the schematic |
+| 0 V to within 2% of the settled output, 100 uA load | at most 2.5 | 2.2925 | us | ss_cold | 1.4215 | 2.2925 | met on the schematic |
+| average output against 5.0 V after trim, loads 0, 100 and 200 uA | at least -2.5, at most 2.5 | 0.3675 | % | ff_hot | -0.1028 | 0.3675 | met on the schematic |
+| average output against 5.0 V at the mid trim code, loads 0, 100 and 200 uA | at least -10, at most 10 | 0.36962 | % | ff_hot | -0.10396 | 0.36962 | met on the schematic |
+| the same, over fixed-seed mismatch samples | at least -10, at most 10 | 0.87611 | % | tt sample 4 | -0.51453 | 0.87611 | met on the schematic |
+| model: each mismatch sample trimmed by the production procedure | at least -1, at most 1 | -0.51312 | % | tt sample 5 | -0.51312 | 0.47693 | met on the schematic |
+| peak-to-peak output ripple at 200 uA | at most 120 | 57.082 | mV | ff_hot | 34.902 | 57.082 | met on the schematic |
+| stretch goal for the ripple at 200 uA | at most 60 | 57.082 | mV | ff_hot | 34.902 | 57.082 | met on the schematic (stretch) |
+| output disturbance for a 0 to 200 uA load step in 10 ns | at most 250 | 49.422 | mV | ff_hot | 34.519 | 49.422 | met on the schematic |
+| largest voltage between any two terminals of a 1.8 V device during start-up | at most 2.2 | 2.094 | V | tt | 1.7787 | 2.094 | met on the schematic |
+| largest voltage between any two terminals of a 1.8 V device during the load step | at most 2.2 | 2.0699 | V | ff_hot | 1.7188 | 2.0699 | met on the schematic |
 | phase margin of the driver-rail regulator at its lightest and heaviest load | at least 45 | 57.278 | deg | ss_hot | 57.278 | 78.752 | met on the schematic |
-| average supply current at 100 uA load | at most 1.4 | 0.94551 | mA | tt | 0.94551 | 0.94551 | met on the schematic |
-| stretch goal: output power over supply power at 200 uA | at least 45 | 34.492 | % | tt | 34.492 | 34.492 | missed on the schematic (stretch) |
-| model against transistors: regulated output at loads 0, 100 and 200 uA | at least -2, at most 2 |  | % |  |  |  | not measured |
-| self-checking bench of the control logic | at most 0 |  |  |  |  |  | not measured |
-| outputs that are unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| vdd ring at the macro through 0.5 Ohm and 1 nH during start-up | at most 0.1 | 0.0076812 | V | ff_hot | 0.005102 | 0.0076812 | met on the schematic |
-| vdd ring at the macro through 0.5 Ohm and 1 nH during the load step | at most 0.1 | 0.0051019 | V | ff_hot | 0.0031771 | 0.0051019 | met on the schematic |
-| largest forward bias of any well junction of a 1.8 V device during start-up | at most 0.5 | 0.55929 | V | ss_cold | 0.41312 | 0.55929 | missed on the schematic |
-| largest forward bias of any well junction of a 1.8 V device during the load step | at most 0.5 | 0.37427 | V | ff_hot | 0.26997 | 0.37427 | met on the schematic |
-| largest voltage across any MIM capacitor during start-up | at most 5 | 4.3932 | V | ff_hot | 4.1384 | 4.3932 | met on the schematic |
-| largest voltage across any MIM capacitor during the load step | at most 5 | 4.2844 | V | ff_hot | 4.1549 | 4.2844 | met on the schematic |
-| dip of the reference pin, behind 10 kOhm, in the first microsecond after en rises | at most 1 | 0.53164 | mV | ff_hot | 0.39422 | 0.53164 | met on the schematic |
-| tester reading at 100 uA after the search, with vref at 1.2 V minus and plus 3% | at least -0.5, at most 0.5 | -0.1483 | % | tt vref=1.236 | -0.1483 | 0.1073 | met on the schematic |
+| average supply current at 100 uA load | at most 1.4 | 0.97734 | mA | tt | 0.97734 | 0.97734 | met on the schematic |
+| stretch goal: output power over supply power at 200 uA | at least 45 | 34.511 | % | tt | 34.511 | 34.511 | missed on the schematic (stretch) |
+| model against transistors: regulated output at loads 0, 100 and 200 uA | at least -2, at most 2 | 0.097027 | % | ff_hot | -0.046418 | 0.097027 | met on the schematic |
+| self-checking bench of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 3.7475 | ns | tt | 3.7475 | 3.7475 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0859 | ns | tt | 0.0859 | 0.0859 | met |
+| routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| vdd ring at the macro through 0.5 Ohm and 1 nH during start-up | at most 0.1 | 0.0075971 | V | ff_hot | 0.0050665 | 0.0075971 | met on the schematic |
+| vdd ring at the macro through 0.5 Ohm and 1 nH during the load step | at most 0.1 | 0.0050457 | V | ff_hot | 0.0031943 | 0.0050457 | met on the schematic |
+| largest forward bias of any well junction of a 1.8 V device during start-up | at most 0.5 | 0.59759 | V | ss_cold | 0.4371 | 0.59759 | missed on the schematic |
+| largest forward bias of any well junction of a 1.8 V device during the load step | at most 0.5 | 0.36617 | V | ff_hot | 0.2707 | 0.36617 | met on the schematic |
+| largest voltage across any MIM capacitor during start-up | at most 5 | 4.3934 | V | ff_hot | 4.1398 | 4.3934 | met on the schematic |
+| largest voltage across any MIM capacitor during the load step | at most 5 | 4.272 | V | ff_hot | 4.1548 | 4.272 | met on the schematic |
+| en rising to ready rising, 100 uA load | at most 2.5 | 2.3723 | us | ss_cold | 1.4708 | 2.3723 | met on the schematic |
+| output when ready rises against the settled output | at least -2, at most 2 | -0.16498 | % | ss_hot | -0.16498 | -0.053573 | met on the schematic |
+| highest ready while en is low in the restart | at most 0.1 | 2.2071e-05 | V | ss_hot | 1.4446e-05 | 2.2071e-05 | met on the schematic |
+| dip of the reference pin, behind 10 kOhm, in the first microsecond after en rises | at most 1 | 0.53116 | mV | ff_hot | 0.3937 | 0.53116 | met on the schematic |
+| tester reading at 100 uA after the search, with vref at 1.2 V minus and plus 3% | at least -0.5, at most 0.5 | -0.1575 | % | tt vref=1.236 | -0.1575 | 0.099 | met on the schematic |
 | tap tree output within 1 mV of a 10 mV tap step, codes 0, 16 and 31 | at most 1 | 0.7 | ns | ff_hot | 0.09 | 0.7 | met on the schematic |
 | tap ratio against its ideal, within half a code step, codes 0, 16 and 31 | at least -0.3125, at most 0.3125 | -0.14536 | % | ff_hot | -0.14536 | 0.057762 | met on the schematic |
 | strobe to done with 0.1 mV of overdrive | at most 1.5 | 1.0565 | ns | ss_hot | 0.58008 | 1.0565 | met on the schematic |
@@ -116,8 +130,8 @@ layout fault caught by LVS:
 
 ![Pump core layout](doc/baolift_core_layout.png)
 
-The same circuit at the crossings of the supply, temperature and passive ranges,
-and in the mode sequences (start-up at codes 0 and 31, en before clk, a 5 us clock
+The same circuit, before the control logic was added, at the crossings of the
+supply, temperature and passive ranges, and in the mode sequences (start-up at codes 0 and 31, en before clk, a 5 us clock
 stop at 200 uA, a 200 to 0 uA release and a 10 us vdd ramp), is recorded in
 doc/crossings.rst.
 
@@ -131,8 +145,8 @@ lines from the block benches:
 | comparator | 34 uA | comparator bench, idd_ua |
 | clock gate | 34 uA | clkgate bench, idd_ua |
 | driver rail, no load (bias, 15 uA divider, 25 uA minimum load) | 79 uA | rail_load bench, quiet supply |
-| pump, drivers and phase splitter, for 120 uA out of vout | 798 uA | the rest |
-| whole macro | 946 uA | supply bench, idd_ma |
+| pump, drivers, phase splitter, control logic and its supply, for 120 uA out of vout | 830 uA | the rest |
+| whole macro | 977 uA | supply bench, idd_ma |
 
 The 120 uA out of vout is the 100 uA load, the divider's 5 uA and the 15 uA
 minimum load that keeps a zero-load limit cycle near 0.2 us.
