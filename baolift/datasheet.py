@@ -879,7 +879,8 @@ def model_plots(args, corners):
             size = os.path.getsize(source)
             if size >= PNG_LIMIT:
                 raise DatasheetError(f"{source}: {size} bytes, more than the {PNG_LIMIT} allowed")
-            target = os.path.join(args.doc, "datasheet_" + os.path.basename(source))
+            # The records target writes the same file under the same name into doc/
+            target = os.path.join(args.doc, os.path.basename(source))
             shutil.copyfile(source, target)
             progress(f"copied {source} to {target}")
             sources[target] = source
