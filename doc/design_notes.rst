@@ -347,22 +347,27 @@ its flow were added.
 Kit cells overstressed by their own stack nodes
 -----------------------------------------------
 
-With the flow's netlist on the kit's standard-cell SPICE, the start-up at tt read
-2.26 V between the drain and source of a device inside an isolation cell, and
-0.61 V of forward bias on the drain of a flip-flop's reset switch. The kit's SPICE
-of the cells carries no junction areas and no wiring, so a stack node has almost
-no capacitance and each gate edge kicks it past the rails. The cells are now taken
+With the flow's netlist on the kit's standard-cell SPICE, the start-up at tt
+(``signoff sim signoff/baolift.toml startup --corner tt`` on the working tree
+later committed as 249fd17, with a first netlist synthesised by Yosys alone) read
+2.26 V between the drain and source of a device inside an isolation cell, and 0.61
+V of forward bias on the drain of a flip-flop's reset switch. The kit's SPICE of
+the cells carries no junction areas and no wiring, so a stack node has almost no
+capacitance and each gate edge kicks it past the rails. The cells are now taken
 from Magic's extraction of the kit's layouts, with junction areas and the cells'
-own wiring capacitance (``baolift.gatelevel``). Even so, at ff_hot the start-up
-read 2.228 V: a flip-flop's reset PMOS leaves its node floating 0.25 V above vdd at
-reset release, every flip-flop that changes state kicks an internal node by about
-as much, and the reset NMOS stack falls 0.5 V below vss at reset assertion, where
-its own junction clamps it. Slowing the reset edge through 50 kOhm and 40 fF moved
-the worst from 2.225 to 2.202 V only. The logic now runs from vlogic, about 0.15 V
-below vdd (``baolift_logic_supply``: 5.5 kOhm from vdd, a 67 kOhm bleed, 5 pF of MOS
-decoupling), and its flow times the slow corner with the 1.40 V library. On a
-bench of the logic alone at ff_hot the worst is then 2.08 V, at the input buffers,
-whose gates see the full vdd swing.
+own wiring capacitance (``baolift.gatelevel``). Even so, the start-up at ff_hot
+(the same command at 249fd17, routed netlist) read 2.228 V: a flip-flop's reset
+PMOS leaves its node floating 0.25 V above vdd at reset release, every flip-flop
+that changes state kicks an internal node by about as much, and the reset NMOS
+stack falls 0.5 V below vss at reset assertion, where its own junction clamps it.
+In a scratch deck of the logic alone at ff_hot with every node saved (not kept in
+the project), slowing the reset edge through 50 kOhm and 40 fF moved the worst
+from 2.225 to 2.202 V only. The logic now runs from vlogic, about 0.15 V below vdd
+(``baolift_logic_supply``: 5.5 kOhm from vdd, a 67 kOhm bleed, 5 pF of MOS
+decoupling), and its flow times the slow corner with the 1.40 V library. In the
+same scratch deck the worst is then 2.08 V, at the input buffers, whose gates see
+the full vdd swing, and the CI run of e135626 reads 2.094 V in start-up and 2.070
+V in the load step, set by analog devices.
 
 Icarus and the logic benches
 ----------------------------
