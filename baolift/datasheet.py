@@ -728,7 +728,8 @@ def render(context):
         "(baolift/trim.py) is a binary search of the code, MSB first, on the tester's averaged "
         "reading of vout, and one more reading compares the final code with the code above it "
         "to keep the nearer. Then hold the code while supply, temperature and load move.")
-    lines += hook_section(context, "trim", "output against trim code at each corner",
+    lines += hook_section(context, "trim", "regulation threshold (vref plus the comparator "
+                          "offset, over the tap ratio) against trim code at each corner",
                           "average vout against trim code")
     lines += heading("Ready", "~")
     lines += paragraph(
