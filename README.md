@@ -39,8 +39,9 @@ whole-circuit run costs about 1.5 times what it did before (`signoff sim` of the
 supply bench at tt took 130 s of CPU at e135626 against 84 s at c1f073a, before
 the logic), and the model bench adds 19 core-minutes. On a machine with two
 cores CI would outlast its 120-minute limit, so the budget stands open in
-signoff/pending. Later commits change only the documents, the reasons in
-signoff/pending, and the datasheet generator and its tests.
+signoff/pending. A second CI run, of cf8c811 (documents and the datasheet
+generator changed since e135626), passed in 36.2 minutes and 246.3 core-minutes
+(244.3 user and 2.0 system), still over the budget.
 
 Every whole-circuit bench (startup, loadstep, ripple, supply, untrimmed, trim,
 trim_vref and model) and the clkgen bench simulate the drawn core, extracted by
