@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: startup sizing test signoff check crossings modes layout layout-plot extract logic \
-	model-records trim-records datasheet-runs datasheet
+	power-up model-records trim-records datasheet-runs datasheet
 
 # Start-up of the whole circuit at typical
 startup:
@@ -76,6 +76,15 @@ modes:
 			> build/crossings/$$bench.$$corner.log 2>&1; \
 		grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# Start-up after a 20 ns vdd ramp at ss_cold, with en raised at several waits after the ramp,
+# outside CI: the least wait from power-up to en of the datasheet
+POWER_UP_WAITS := 1u,2u,2.5u,3u,4u
+power-up:
+	@mkdir -p build/crossings
+	signoff sim crossings/baolift_crossings.toml power_up --corner ss_cold --samples 0 \
+		--at en_wait=$(POWER_UP_WAITS) -j 5 --out build/crossings/power_up \
+		> build/crossings/power_up.log 2>&1; grep "^power_up " build/crossings/power_up.log
 
 # Long records on the model, outside CI: the model bench at every corner, two at a time,
 # then 1 ms of ripple with comparator noise at 0, 100 and 200 uA from each run's parameters

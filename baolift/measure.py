@@ -180,8 +180,34 @@ def mode(waves, netlist):
     emit("vout_end_v", float(vout[-1]))
 
 
+def power_up(waves, netlist):
+    # Start-up after a vdd ramp from 0 V: en rises after a wait that the deck sweeps, and the
+    # output is judged from en with the start-up bench's window and band
+    timing = TIMING["startup"]
+    time = wave(waves, "time")
+    vout = wave(waves, "vout")
+    level = phase_level(waves)
+    end = float(time[-1])
+    en = waveform.first_rise(time, wave(waves, "en"), level, 0.0, end)
+    emit("en_us", en / MICRO)
+    start, stop = (en + (edge - timing["en"]) * MICRO for edge in timing["settled"])
+    if stop > end:
+        raise WaveformError(f"the run ends at {end / MICRO:.3f} us, before the settled "
+                            f"window closes at {stop / MICRO:.3f} us")
+    settled = waveform.cycle_average(time, vout, wave(waves, PHASE), level, start, stop)
+    emit("vout_avg_v", settled)
+    first = (time <= stop)
+    rise = waveform.rise_time(time[first], vout[first], en, settled)
+    emit("rise_time_us", rise / MICRO)
+
+    # The driver-rail amplifier's PI node, preset while run is low, when en rises
+    pi = wave(waves, "xdut.xrail.xregulator.pi")
+    emit("pi_at_en_v", float(np.interp(en, time, pi)))
+    stress_and_bias(waves, netlist, 0.0, end)
+
+
 BENCHES = {"startup": startup, "loadstep": loadstep, "ripple": ripple,
-           "supply": supply, "untrimmed": untrimmed, "mode": mode}
+           "supply": supply, "untrimmed": untrimmed, "mode": mode, "power_up": power_up}
 
 
 def run_post(measure):
