@@ -27,6 +27,10 @@ LAYOUT_PNG = "doc/baolift_core_layout.png"
 PNG_LIMIT = 60 * 1024
 MICRO = 1e-6
 
+# Least wait from vdd at 1.62 V to en, from the power-up runs at ss_cold (make power-up)
+EN_WAIT_US = 2.5
+POWER_UP_COMMIT = "b580e91"
+
 # Where the figures of each bench come from
 EXTRACTED = "extracted core"
 SCHEMATIC = "schematic"
@@ -636,7 +640,8 @@ def render(context):
         "A StrongARM comparator compares a trimmed tap of the output divider with your 1.2 V "
         "reference at every clock edge, and the pump advances by one phase only when the output "
         "is low (skip-mode regulation).",
-        (f"From en, the output settles within 2% of its regulated value on 100 pF in "
+        (f"From en, raised at least {EN_WAIT_US} us after vdd reached its range, the output "
+         f"settles within 2% of its regulated value on 100 pF in "
          f"{rise.worst.value:.3g} us at the slowest corner ({rise.worst.corner}), against "
          f"the specification's limit of {number(rise.row.high)} us."
          if rise is not None and rise.worst is not None else ""))
@@ -659,8 +664,9 @@ def render(context):
     ]
     lines += list_table(["Pin", "Direction", "Level", "Function"], ports, [10, 10, 14, 66])
     lines += paragraph(
-        "Inputs swing to vdd. ready swings to vlogic, the logic's own supply, about 0.15 V "
-        "below vdd.")
+        "Inputs swing to vdd. ready swings to vlogic, the logic's own supply, which sits 0.12 "
+        "to 0.15 V below vdd with the clock still (a resistor ratio) and up to about 0.23 V "
+        "below it with the clock running.")
     if "ready" not in context["ports"]:
         lines += paragraph(
             f"In this build the ready output is not yet a port of the macro's netlist "
@@ -678,6 +684,7 @@ def render(context):
         ["Load current from vout", "0", "", "200", "uA"],
         ["Trim code (trim[4:0])", "0", "16", "31", ""],
         ["Trim step", "", "0.625", "", "% of vout"],
+        ["Time from vdd at 1.62 V to en rising", f"{EN_WAIT_US}", "", "", "us"],
     ]
     lines += list_table(["Parameter", "Min", "Typ", "Max", "Unit"], conditions,
                         [40, 12, 12, 12, 14])
@@ -696,7 +703,12 @@ def render(context):
     lines += heading("Operation", "-")
     lines += heading("Start-up", "~")
     lines += paragraph(
-        "Run clk and settle vref before you raise en. When en rises, the driver rail ramps "
+        "Run clk and settle vref before you raise en.",
+        f"After vdd first reaches 1.62 V, keep en low for at least {EN_WAIT_US} us, so that the "
+        f"driver rail's amplifier is preset. Raised sooner, the start-up is slower, and at "
+        f"ss_cold it misses the 2.5 us limit when en rises 1 us after a 20 ns vdd ramp "
+        f"(``make power-up`` at commit {POWER_UP_COMMIT}).",
+        "When en rises, the driver rail ramps "
         "under a soft start timed by the clock, and the pump then lifts vout from 0 V.",
         "When en falls, the phase is held and the driver rail discharges, so the output decays "
         "with its load until en rises again. A restart begins from an empty driver rail.")

@@ -54,7 +54,9 @@ xcpi9 pi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Preset the amplifier output while run is low
 * A 1:1 replica of the gate driver carries the pull-up current, so the pass device is just
-* off. Its 9 uA settles the 16.6 pF in about 0.2 us and flows only while run is low.
+* off. Its current (9 uA at tt, 6 uA at ss_cold) flows only while run is low. After a run
+* only a small correction is left, but from power-up the 16.6 pF starts at 0 V and comes
+* within 17 mV of the preset 2.5 us after vdd reaches 1.62 V at ss_cold.
 xppsw preset_supply run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xppre preset pbias preset_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17
 xnrep preset preset vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.3 pd=11.2 ps=16.7

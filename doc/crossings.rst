@@ -217,3 +217,67 @@ empty, a plate whose driver PMOS is off floated 0.4 V below vss as its top plate
 drooped, against an n-well at 1.98 V. The n-wells went back to vdrv (design notes,
 "Plate drains forward-biased at en low"), which gives the 2.115 V above, and the
 start-up junction row carries that change as its third attempt.
+
+Start-up after power-up
+-----------------------
+
+Run by ``make power-up`` at commit b580e91, with the drawn core extracted and the
+control logic's routed netlist, at ss_cold (ss, 1.62 V, -40 C, resistors and MIM
+low) only. In each run vdd ramps from 0 V to 1.62 V in 20 ns, clk runs from the
+start, vref is 1.2 V behind 10 kOhm, the load is 100 pF and 100 uA at code 16,
+and en rises a set wait after the ramp (``signoff sim
+crossings/baolift_crossings.toml power_up --corner ss_cold --samples 0 --at
+en_wait=1u,2u,2.5u,3u,4u``). The rise time runs from en to the last entry into
+the 2% band of the output averaged 2.5 to 3.0 us after en, as in the start-up
+bench. The PI node is the driver-rail amplifier's, preset while run is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Wait after the ramp, us
+     - Rise time, us (2.5)
+     - Averaged output, V
+     - PI node at en, V
+     - Result
+   * - 1
+     - 2.543
+     - 4.9431
+     - 0.296
+     - fails
+   * - 2
+     - 2.343
+     - 4.9822
+     - 0.561
+     - passes
+   * - 2.5
+     - 2.323
+     - 4.9827
+     - 0.638
+     - passes
+   * - 3
+     - 2.323
+     - 4.9844
+     - 0.652
+     - passes
+   * - 4
+     - 2.323
+     - 4.9854
+     - 0.654
+     - passes
+
+After a 1 us wait the output is still rising in the averaging window, so the
+2.543 us understates the delay. Measured against the 4.9854 V of the 4 us run, it
+is 2.573 us. From a wait of 2.5 us the start-up is as fast as with the PI node
+fully preset, which sets the least wait of 2.5 us that the README and the
+datasheet give. The start-up bench of CI, which begins from a settled operating
+point, reads 2.29 us at ss_cold. The 0.03 us between the two was not traced.
+
+Every run reads 1.794 V of stress (a comparator device) and at most 4.137 V across
+a MIM. Every run also reads 0.633 V of forward bias, over the 0.5 V limit of the
+start-up junction row, at 0.14 us, while en is still low. There the drain of the
+first stage's A driver PMOS (xs1_plate_a) stands 0.63 V over its n-well on vdrv,
+which the rail holds at 0 V. In the 4 us run the bias stays above 0.5 V from the
+end of the ramp to 0.99 us. The same fault, a stranded plate over an empty vdrv,
+keeps that row open in signoff/pending, and the power-up case is listed there with
+it. It was not run at the other corners.

@@ -418,3 +418,16 @@ the cell's schematic, and the logic has only its routed netlist. Runs of one ben
 at one corner never read them, so ``signoff sim`` had passed. The routed netlist now
 stands as the logic's schematic too; a reduced configuration with the ripple row at
 the four corners failed without that key and passed with it.
+
+Start-up slow straight after power-up
+-------------------------------------
+
+Every start-up deck began from a settled operating point, which presets the
+driver-rail amplifier's PI node (16.6 pF) exactly. From power-up that node starts
+at 0 V and is charged by the preset current alone, 6 uA at ss_cold. After a 20 ns
+vdd ramp it reads 0.30 V 1 us later and 0.64 V 2.5 us later, against 0.654 V
+preset, and until it is there the pass device stays off after en. With en raised
+1 us after the ramp the output took 2.57 us to settle at ss_cold, over the 2.5 us
+limit. The preset is not changed. The README and the datasheet require en low for
+at least 2.5 us after vdd first reaches 1.62 V, from which the start-up is as fast
+as with the node preset (``make power-up`` at commit b580e91, doc/crossings.rst).

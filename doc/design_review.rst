@@ -294,7 +294,7 @@ Review of the third-build change
 
 The third build adds baolift_ctrl, the standard-cell logic that synchronises en,
 gives the clock gate its run signal and raises ready, and runs it from its own
-supply, vlogic, about 0.15 V below vdd (baolift_logic_supply). The change, as
+supply, vlogic, 0.12 to 0.23 V below vdd (baolift_logic_supply). The change, as
 first drawn with vlogic set by a series resistor alone, was given with the
 specification to one reviewer who had no part in it and worked by reading and
 hand calculation only. Its findings, with what was done:
@@ -372,6 +372,25 @@ hand calculation only. Its findings, with what was done:
        spent 310.5 core-minutes, over the 200 of the budget (open, listed in
        signoff/pending as ci_time).
      - The CI time under Results.
+
+Found after the third build
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Response
+     - Covered by
+   * - 46
+     - With a 20 ns vdd ramp and en 1 us later at ss_cold, the rail amplifier's
+       PI node is still charging and start-up takes 2.57 us.
+     - serious
+     - en is held low 2.5 us after vdd reaches 1.62 V (datasheet).
+     - ``make power-up``
 
 Results
 -------

@@ -134,7 +134,8 @@ layout fault caught by LVS:
 The same circuit, before the control logic was added, at the crossings of the
 supply, temperature and passive ranges, and in the mode sequences (start-up at codes 0 and 31, en before clk, a 5 us clock
 stop at 200 uA, a 200 to 0 uA release and a 10 us vdd ramp), is recorded in
-doc/crossings.rst.
+doc/crossings.rst, with the start-up after a 20 ns vdd ramp at ss_cold, which ran
+with the logic.
 
 ### Supply current
 
@@ -165,12 +166,17 @@ minimum load that keeps a zero-load limit cycle near 0.2 us.
 | vout | output | 0 to 5.5 V | regulated output, 100 pF, 0 to 200 uA |
 | ready | output | logic, vlogic high | high from the first "down" decision after en rises (the output has reached regulation); low at once when en falls |
 
-ready swings to vlogic, about 0.15 V below vdd. Hold en low while vdd ramps,
-because the logic has no power-on reset of its own, and keep en low for at least
-1 us to restart, so that the driver rail discharges first. ready means that the
-output has reached its regulated level once; the pump reaches full strength only
-when the driver rail has finished its ramp, about 0.5 us after en rises, so apply
-the full load after both.
+ready swings to vlogic, which sits 0.12 to 0.15 V below vdd with the clock still
+(a resistor ratio) and up to about 0.23 V below it with the clock running. Hold en
+low while vdd ramps, because the logic has no power-on reset of its own. After
+vdd first reaches 1.62 V, keep en low for at least 2.5 us, so that the driver
+rail's amplifier is preset. Raised sooner, the start-up is slower, and at ss_cold
+it misses the 2.5 us limit when en rises 1 us after a 20 ns vdd ramp (`make
+power-up` at commit b580e91, recorded in doc/crossings.rst). Keep en low for at
+least 1 us to restart, so that the driver rail discharges first. ready means that
+the output has reached its regulated level once; the pump reaches full strength
+only when the driver rail has finished its ramp, about 0.5 us after en rises, so
+apply the full load after both.
 
 ## Blocks
 
@@ -183,7 +189,7 @@ the full load after both.
 | baolift_core | cells/baolift_core.spice | eight bottom-plate drivers and four cross-coupled stages |
 | baolift_divider | cells/baolift_divider.spice | 1 MOhm res_xhigh_po string with speed-up capacitors and the trim tap tree |
 | baolift_ctrl | rtl/baolift_ctrl.sv | en synchroniser (two flip-flops, reset by en low), run for the clock gate, ready set at the first down decision at either clk edge |
-| baolift_logic_supply | cells/baolift_logic_supply.spice | vlogic for baolift_ctrl, about 0.15 V below vdd (resistive divider and 5 pF of MOS decoupling) |
+| baolift_logic_supply | cells/baolift_logic_supply.spice | vlogic for baolift_ctrl, 0.12 to 0.23 V below vdd (resistive divider and 5 pF of MOS decoupling) |
 
 baolift_ctrl goes through the stock OpenROAD flow on sky130_fd_sc_hd at 50 MHz
 (`make logic`: flow/run.sh in build/flow, then `python3 -m baolift.gatelevel`),
@@ -223,10 +229,10 @@ The core layout is drawn by `make layout` (Magic, build/layout/baolift_core.gds)
 and extracted with its fingers merged by `make extract`; `make layout-plot`
 redraws doc/baolift_core_layout.png. `make logic` runs the control logic through
 the flow and writes its gate-level netlist to build/ctrl. Outside CI,
-`make crossings` and `make modes` run the crossing corners and mode sequences of
-doc/crossings.rst, `make model-records` and `make trim-records` the long model
-records of doc/model_records.rst, and `make datasheet-runs` followed by
-`make datasheet` regenerates doc/datasheet.rst and its plots. The list of rows
+`make crossings`, `make modes` and `make power-up` run the crossing corners and
+mode sequences of doc/crossings.rst, `make model-records` and `make trim-records`
+the long model records of doc/model_records.rst, and `make datasheet-runs`
+followed by `make datasheet` regenerates doc/datasheet.rst and its plots. The list of rows
 that are not met yet, with their measured figures, is signoff/pending. The design
 review is in doc/design_review.rst and the design failures met so far are in
 doc/design_notes.rst.
