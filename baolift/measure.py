@@ -86,18 +86,26 @@ def vdd_ring(waves, start, stop):
     emit("vdd_ring_v", float(np.max(np.abs(vdd[mask] - mean))))
 
 
+def settling(waves, en, start, stop):
+    time = wave(waves, "time")
+    vout = wave(waves, "vout")
+    settled = waveform.cycle_average(time, vout, wave(waves, PHASE), phase_level(waves),
+                                     start, stop)
+    emit("vout_avg_v", settled)
+
+    # Rise time runs from en to the last entry into the 2% band of the settled output
+    first = (time <= stop)
+    rise = waveform.rise_time(time[first], vout[first], en, settled)
+    emit("rise_time_us", rise / MICRO)
+    return settled
+
+
 def startup(waves, netlist):
     timing = TIMING["startup"]
     time = wave(waves, "time")
     vout = wave(waves, "vout")
     start, stop = window_of(timing["settled"])
-    settled = cycle_average(waves, vout, timing["settled"])
-    emit("vout_avg_v", settled)
-
-    # Rise time runs from en to the last entry into the 2% band of the settled output
-    first = (time <= stop)
-    rise = waveform.rise_time(time[first], vout[first], timing["en"] * MICRO, settled)
-    emit("rise_time_us", rise / MICRO)
+    settled = settling(waves, timing["en"] * MICRO, start, stop)
 
     # Ready rises at the first down decision, so the output must already be in its band
     level = phase_level(waves)
@@ -185,20 +193,14 @@ def power_up(waves, netlist):
     # output is judged from en with the start-up bench's window and band
     timing = TIMING["startup"]
     time = wave(waves, "time")
-    vout = wave(waves, "vout")
-    level = phase_level(waves)
     end = float(time[-1])
-    en = waveform.first_rise(time, wave(waves, "en"), level, 0.0, end)
+    en = waveform.first_rise(time, wave(waves, "en"), phase_level(waves), 0.0, end)
     emit("en_us", en / MICRO)
     start, stop = (en + (edge - timing["en"]) * MICRO for edge in timing["settled"])
     if stop > end:
         raise WaveformError(f"the run ends at {end / MICRO:.3f} us, before the settled "
                             f"window closes at {stop / MICRO:.3f} us")
-    settled = waveform.cycle_average(time, vout, wave(waves, PHASE), level, start, stop)
-    emit("vout_avg_v", settled)
-    first = (time <= stop)
-    rise = waveform.rise_time(time[first], vout[first], en, settled)
-    emit("rise_time_us", rise / MICRO)
+    settling(waves, en, start, stop)
 
     # The driver-rail amplifier's PI node, preset while run is low, when en rises
     pi = wave(waves, "xdut.xrail.xregulator.pi")

@@ -386,11 +386,11 @@ Found after the third build
      - Response
      - Covered by
    * - 46
-     - With a 20 ns vdd ramp and en 1 us later at ss_cold, the rail amplifier's
-       PI node is still charging and start-up takes 2.57 us.
+     - At ss_cold, with en 1 us after a 20 ns vdd ramp, the rail amplifier's PI
+       node is still charging and start-up takes 2.57 us.
      - serious
-     - en is held low 2.5 us after vdd reaches 1.62 V (datasheet).
-     - ``make power-up``
+     - en stays low 2.5 us after vdd reaches 1.62 V (datasheet).
+     - ``make power-up`` at b580e91
 
 Results
 -------
